@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it and reported only faults that they could show. A second reading of
+the plan added three cases (R1 to R3). The table keeps each case that held, the fix that the
+design carries, and the run that covers it. Where no run covers a case yet, the open item is
+named in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A write issued at the edge that samples sleep high loses its wordline when iso rises at
+       the same edge, so the word keeps old or mixed data through sleep.
+     - serious
+     - ready falls at the sleep edge and the accepted operation completes. iso rises one edge
+       later and the headers turn off one edge after that.
+     - sleep bench, written case (its last write is issued at the sleep edge and read after wake)
+   * - 2
+     - At ss and sf, cold, leakage moves vddp and vdda by under 1 mV in 1 us, so retention at the
+       clamp level and wake from a collapsed vddp are never simulated.
+     - serious
+     - The sleep bench starts from the settled sleep state (DC operating point with the headers
+       off and the cells set by nodeset).
+     - sleep bench, settled case, at every corner
+   * - 3
+     - 1 us after the headers turn off at ff, vddp has fallen only about 0.1 V, so the headers leak
+       a tenth of their settled current and sleep current reads low.
+     - serious
+     - sleep_na is taken in the settled case, and the drift of vddp and vdda over its window is
+       printed.
+     - sleep_current row
+   * - 4
+     - With clk running in sleep, every flip-flop clocks and sleep current is about 20 uA.
+     - serious
+     - The clock is gated at the pin. The kit's latch clock gate itself drew 2.1 uA at ff with clk
+       running, so the pin gate is an OR that holds clk_gated high in sleep.
+     - sleep bench runs clk through sleep; sleep_current row
+   * - 5
+     - Kit AND cells for dout isolation and five sequencer flip-flops leak 100 to 240 nA at ff,
+       100 C.
+     - serious
+     - One NMOS clamp a dout bit gated by iso, and three sequencer flip-flops.
+     - sleep_current row
+   * - 6
+     - A header narrow enough for the sleep budget droops vddp past 5% at ss at each clock edge.
+     - serious
+     - MOS decoupling on vddp, header size chosen from the ff leakage, a two-cycle soft stage.
+     - pattern at ss, sleep_current at ff, wake at ss
+   * - 7
+     - With sae low in writes the SR latch follows the written bitline, so dout changes on writes
+       and an access bench can time the write.
+     - serious
+     - sae fires only in reads and the SR latch is set and reset only through sae and cleared by
+       iso. wake_ns and access_ns are timed on bits that must change.
+     - pattern bench counts dout bits that move during the write after each read (hold_errors);
+       access bench reads D and its inverse in turn
+   * - 8
+     - The lowest clamp level (fs, 1.08 V, 100 C) was run at no corner.
+     - moderate
+     - The fs corner is 1.08 V and 100 C. vdda_sleep_v is printed.
+     - retention row at fs
+   * - 9
+     - No row ran a dynamic write at sf and -20 C.
+     - moderate
+     - The sf corner is 1.08 V and -20 C.
+     - pattern row at sf
+   * - 10
+     - The model was compared with an extracted column at ss only.
+     - moderate
+     - The model bench simulates the macro with the extracted column at its own corner.
+     - model_access row (not built)
+   * - 11
+     - With the wordline held through the SR latch, reads swing the bitlines fully and the clock
+       energy was underestimated.
+     - moderate
+     - The wordline falls from sae. The energy budget uses the kit's Liberty energies.
+     - power row
+   * - 12
+     - The CPU budget summed to about 168 minutes.
+     - moderate
+     - A tighter budget for each run, and planted faults aimed at single-corner rows.
+     - CPU time of one pattern run at tt and ss, in the README
+   * - 13
+     - The kit flip-flop's clock to output at the slow corner exceeds its 0.35 ns line.
+     - moderate
+     - The line is 0.5 ns and access is budgeted at 2.25 ns.
+     - access row
+   * - R1
+     - At wake the first gated edge could be made by sleep itself while clk is high, a runt that
+       can also sample sleep as it changes.
+     - serious
+     - clk_gated rests high in sleep, so sleep falling while clk is high makes no edge, and the
+       first gated edge is the next rising edge of clk. The sleep step advances on any gated edge
+       without sampling sleep.
+     - sleep bench, both cases; sequencer bench (not built)
+   * - R2
+     - Retention at the clamp level is judged only on matched, unaged cells, and no row holds
+       vdda_sleep_v.
+     - serious
+     - A hold butterfly of an aged, mismatched cell at the clamp level, wordline and bitlines at
+       ground.
+     - see signoff/pending
+   * - R3
+     - Input hold time is unstated and every bench holds inputs for 0.5 ns.
+     - moderate
+     - Setup and hold times for every input go in the datasheet's pin table, and the benches
+       launch inputs at the stated hold time.
+     - datasheet (not built)

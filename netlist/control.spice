@@ -1,0 +1,81 @@
+.subckt control clk_gated ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ready ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 pre_n wl_en wen sae vddp vss
+
+xtie reset_n vddp vss sg13g2_tiehi
+
+* clock buffers
+* buf_4: 22 flop clock pins, about 60 fF
+xclock_reg clock_reg clk_gated vddp vss sg13g2_buf_4
+xclock_time clock_time clk_gated vddp vss sg13g2_buf_2
+
+* input registers
+* ce is accepted only where ready was already high
+xaccept accept ce ready vddp vss sg13g2_and2_1
+xreg_op op clock_reg accept reset_n vddp vss sg13g2_dfrbpq_1
+xreg_we write write_n clock_reg we reset_n vddp vss sg13g2_dfrbp_1
+* drive 2: address fans out into the predecoders
+xreg_a0 ra0 clock_reg a0 reset_n vddp vss sg13g2_dfrbpq_2
+xreg_a1 ra1 clock_reg a1 reset_n vddp vss sg13g2_dfrbpq_2
+xreg_a2 ra2 clock_reg a2 reset_n vddp vss sg13g2_dfrbpq_2
+xreg_a3 ra3 clock_reg a3 reset_n vddp vss sg13g2_dfrbpq_2
+xreg_d0 wd0 clock_reg d0 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d1 wd1 clock_reg d1 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d2 wd2 clock_reg d2 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d3 wd3 clock_reg d3 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d4 wd4 clock_reg d4 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d5 wd5 clock_reg d5 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d6 wd6 clock_reg d6 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d7 wd7 clock_reg d7 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d8 wd8 clock_reg d8 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d9 wd9 clock_reg d9 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d10 wd10 clock_reg d10 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d11 wd11 clock_reg d11 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d12 wd12 clock_reg d12 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d13 wd13 clock_reg d13 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d14 wd14 clock_reg d14 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d15 wd15 clock_reg d15 reset_n vddp vss sg13g2_dfrbpq_1
+
+* operation
+xread reading op write_n vddp vss sg13g2_and2_1
+xwrite writing op write vddp vss sg13g2_and2_1
+
+* address settle
+* about 0.6 ns at ss: register clk-to-q plus the predecoder, so no wordline glitches
+xsettle1 settle1 clock_time vddp vss sg13g2_dlygate4sd3_1
+xsettle decoded settle1 vddp vss sg13g2_dlygate4sd1_1
+
+* sense delay
+* wl_en gate, wordline driver and a 120 mV split at ss
+xsense1 sense1 decoded vddp vss sg13g2_dlygate4sd3_1
+xsense sensed sense1 vddp vss sg13g2_dlygate4sd1_1
+
+* write pulse length
+xpulse1 pulse1 decoded vddp vss sg13g2_dlygate4sd3_1
+xpulse pulsed pulse1 vddp vss sg13g2_dlygate4sd2_1
+xpulse_n pulsed_n pulsed vddp vss sg13g2_inv_1
+
+* wordline enable
+* falls when sae rises on reads and at the end of the pulse on writes
+xwrite_done write_done writing pulsed vddp vss sg13g2_and2_1
+xstop stop_n sae write_done vddp vss sg13g2_nor2_1
+xwl_gate wl_gate op decoded stop_n vddp vss sg13g2_and3_1
+* buf_4: 16 wordline gates in the decoder and the row route
+xwl_buf wl_en wl_gate vddp vss sg13g2_buf_4
+
+* sense enable
+* clock_time ends sae with the clock so the sense nodes precharge in the low phase
+xsae_gate sae_gate reading sensed clock_time vddp vss sg13g2_and3_1
+* buf_8: 16 latch tails and isolation gates, about 150 fF
+xsae_buf sae sae_gate vddp vss sg13g2_buf_8
+
+* write pulse
+xwen_gate wen_gate writing decoded pulsed_n vddp vss sg13g2_and3_1
+* buf_4: 32 write pull-down gates, about 50 fF
+xwen_buf wen wen_gate vddp vss sg13g2_buf_4
+
+* precharge
+* the wl_en copy is delayed like the wordline driver, so precharge never overlaps the wordline
+xwl_late wl_late wl_en vddp vss sg13g2_dlygate4sd1_1
+xpre_gate pre_gate clock_time wl_late wen vddp vss sg13g2_or3_1
+* buf_8: 48 precharge gates, about 70 fF
+xpre_buf pre_n pre_gate vddp vss sg13g2_buf_8
+.ends

@@ -1,0 +1,359 @@
+#!/usr/bin/env python3
+"""Write the whole-macro testbenches bench/pattern.sp, bench/access.sp and bench/sleep.sp.
+
+The decks are generated because their stimulus and read checks run to a few
+hundred lines. Each input is a list of values, one for each rising clk edge,
+launched 0.5 ns after the edge before it, so that every time in the decks is
+written in clock periods and follows the parameter clock_mhz.
+"""
+
+import argparse
+import pathlib
+
+WORDS = 16
+BITS = 16
+LAUNCH_NS = 0.5
+EDGE_PS = 100
+SAMPLE_BEFORE_NS = 0.15
+HIGH_FRACTION = 0.7
+LOW_FRACTION = 0.3
+NOMINAL_MHZ = 150
+SLEEP_US = 1.0
+WAKE_TRIES = 7
+
+
+def checkerboard(word):
+    return 0xAAAA if word % 2 == 0 else 0x5555
+
+
+def inverse(value):
+    return ~value & 0xFFFF
+
+
+class Schedule:
+    """Input values at each rising edge of clk, numbered from 1."""
+
+    def __init__(self):
+        self.edges = []
+        self.reads = []
+        self.holds = []
+        self.access_reads = []
+        self.wake_reads = []
+
+    def edge(self, **values):
+        defaults = {"ce": 0, "we": 0, "addr": 0, "din": 0, "sleep": 0, "rst_n": 1}
+        if self.edges:
+            last = self.edges[-1]
+            defaults.update(addr=last["addr"], din=last["din"])
+        defaults.update(values)
+        self.edges.append(defaults)
+        return len(self.edges)
+
+    def idle(self, count, **values):
+        for _ in range(count):
+            self.edge(**values)
+
+    def write(self, word, data, **values):
+        return self.edge(ce=1, we=1, addr=word, din=data, **values)
+
+    def read(self, word, expect, **values):
+        number = self.edge(ce=1, we=0, addr=word, **values)
+        self.reads.append((number, expect))
+        return number
+
+    def bit_waveform(self, name, bit=None):
+        values = []
+        for entry in self.edges:
+            value = entry[name]
+            values.append((value >> bit) & 1 if bit is not None else value)
+        points = [f"0 {{{values[0]}*vdd}}"]
+        for index in range(1, len(values)):
+            if values[index] != values[index - 1]:
+                start = f"{index}*per+{LAUNCH_NS}n"
+                points.append(f"{{{start}}} {{{values[index - 1]}*vdd}}")
+                points.append(f"{{{start}+{EDGE_PS}p}} {{{values[index]}*vdd}}")
+        return " ".join(points)
+
+
+def wake_sequence(schedule):
+    # release reset with sleep low, then wait out the soft, main and iso steps
+    schedule.idle(2, rst_n=0)
+    schedule.idle(8)
+
+
+def wake_from_sleep(schedule, expect_first):
+    # sleep falls here, and the first read is retried until ready lets it in
+    schedule.edge(sleep=0, ce=1, we=0, addr=0)
+    for _ in range(WAKE_TRIES - 1):
+        schedule.edge(ce=1, we=0, addr=0)
+    number = len(schedule.edges)
+    schedule.reads.append((number, expect_first))
+    return number
+
+
+def pattern_schedule():
+    schedule = Schedule()
+    wake_sequence(schedule)
+    for word in range(WORDS):
+        schedule.write(word, checkerboard(word))
+    first_alternating = len(schedule.edges) + 1
+    for word in range(WORDS):
+        number = schedule.read(word, checkerboard(word))
+        schedule.write(word, inverse(checkerboard(word)))
+        schedule.holds.append((number + 1, checkerboard(word)))
+    last_alternating = len(schedule.edges)
+    for word in range(WORDS):
+        number = schedule.read(word, inverse(checkerboard(word)))
+        if word > 0:
+            schedule.access_reads.append(number)
+    schedule.idle(2)
+    return schedule, (first_alternating, last_alternating + 1)
+
+
+def access_schedule():
+    schedule = Schedule()
+    wake_sequence(schedule)
+    data = 0x5A3C
+    schedule.write(3, data)
+    schedule.write(12, inverse(data))
+    schedule.idle(1)
+    for turn in range(4):
+        word, expect = (3, data) if turn % 2 == 0 else (12, inverse(data))
+        number = schedule.read(word, expect)
+        if turn > 0:
+            schedule.access_reads.append(number)
+    schedule.idle(2)
+    return schedule
+
+
+def sleep_schedule():
+    schedule = Schedule()
+    sleep_edges = int(round(SLEEP_US * NOMINAL_MHZ))
+
+    # settled case: the run starts asleep in the DC state that the cells' nodesets pick
+    schedule.idle(2, rst_n=0, sleep=1)
+    schedule.idle(sleep_edges - 2, sleep=1)
+    window = (sleep_edges // 2, sleep_edges)
+    settled_wake = len(schedule.edges) + 1
+    number = wake_from_sleep(schedule, checkerboard(0))
+    schedule.wake_reads.append((settled_wake, number, checkerboard(0)))
+    for word in range(1, WORDS):
+        schedule.read(word, checkerboard(word))
+    settled_reads = len(schedule.reads)
+
+    # written case: new data, the last word written at the edge that takes sleep
+    schedule.idle(1)
+    for word in range(WORDS - 1):
+        schedule.write(word, inverse(checkerboard(word)))
+    schedule.write(WORDS - 1, inverse(checkerboard(WORDS - 1)), sleep=1)
+    schedule.idle(sleep_edges - 1, sleep=1)
+    written_wake = len(schedule.edges) + 1
+    number = wake_from_sleep(schedule, inverse(checkerboard(0)))
+    schedule.wake_reads.append((written_wake, number, inverse(checkerboard(0))))
+    for word in range(1, WORDS):
+        schedule.read(word, inverse(checkerboard(word)))
+    schedule.idle(2)
+    return schedule, window, settled_reads
+
+
+def header(title, schedule):
+    lines = [title]
+    lines.append("* generated by scripts/gen_benches.py; edit the generator, not this file")
+    lines.append(".include netlist/kouretainram.spice")
+    lines.append(".include netlist/column.spice")
+    lines.append(".include netlist/wire_loads.spice")
+    lines.append("")
+    lines.append(f".param clock_mhz={NOMINAL_MHZ}")
+    lines.append(".param per={1u/clock_mhz}")
+    lines.append(".csparam per={per}")
+    lines.append(".csparam vsup={vdd}")
+    lines.append(".options method=gear reltol=1e-4")
+    lines.append("")
+    lines.append("* supplies: the macro through 1 ohm, drivers and loads from their own rail")
+    lines.append("vmacro vfeed 0 {vdd}")
+    lines.append("rfeed vfeed vdd 1")
+    lines.append("vbench vbench 0 {vdd}")
+    lines.append("")
+    lines.append("* clock, rising at every whole period")
+    lines.append("vclk clk_source 0 pulse(0 {vdd} {per-50p} 100p 100p {per/2-100p} {per})")
+    lines.append("xclk clk clk_source vbench 0 sg13g2_buf_2")
+    lines.append("")
+    lines.append("* inputs through kit buffers")
+    drivers = [("ce", None), ("we", None), ("sleep", None), ("rst_n", None)]
+    drivers += [(f"addr{bit}", ("addr", bit)) for bit in range(4)]
+    drivers += [(f"din{bit}", ("din", bit)) for bit in range(BITS)]
+    for pin, field in drivers:
+        waveform = schedule.bit_waveform(pin) if field is None else schedule.bit_waveform(*field)
+        lines.append(f"v{pin} {pin}_source 0 pwl({waveform})")
+        lines.append(f"x{pin} {pin} {pin}_source vbench 0 sg13g2_buf_1")
+    lines.append("")
+    pins = ["clk", "ce", "we"] + [f"addr{b}" for b in range(4)] + [f"din{b}" for b in range(BITS)]
+    pins += [f"dout{b}" for b in range(BITS)] + ["sleep", "rst_n", "ready", "vdd", "0"]
+    lines.append("xmacro " + " ".join(pins) + " kouretainram")
+    lines.append("")
+    lines.append("* output loads: a kit cell input and 10 fF")
+    for pin in [f"dout{b}" for b in range(BITS)] + ["ready"]:
+        lines.append(f"x{pin}_load {pin}_sink {pin} vbench 0 sg13g2_inv_1")
+        lines.append(f"c{pin}_load {pin} 0 10f")
+    lines.append("")
+    return lines
+
+
+def read_checks(lines, checks, counter):
+    """Count every dout bit that is not at its expected rail just before the next edge."""
+    if not checks:
+        return
+    lines.append(f"compose {counter}_edges values " + " ".join(str(n) for n, _ in checks))
+    for bit in range(BITS):
+        values = " ".join(str((value >> bit) & 1) for _, value in checks)
+        lines.append(f"compose {counter}_bit{bit} values {values}")
+    lines.append(f"let {counter} = 0")
+    lines.append("let index = 0")
+    lines.append(f"while index lt length({counter}_edges)")
+    lines.append(f"  let when = {counter}_edges[index]*per + per - {SAMPLE_BEFORE_NS}n")
+    lines.append(f"  foreach bit {' '.join(str(b) for b in range(BITS))}")
+    lines.append("    meas tran level find v(dout$bit) at=$&when")
+    lines.append(f"    let expected = {counter}_bit$bit[index]")
+    lines.append(f"    let wrong = (expected gt 0.5)*(level lt {HIGH_FRACTION}*vsup) + (expected lt 0.5)*(level gt {LOW_FRACTION}*vsup)")
+    lines.append(f"    let {counter} = {counter} + wrong")
+    lines.append("  end")
+    lines.append("  let index = index + 1")
+    lines.append("end")
+
+
+def access_checks(lines, edges, result, changing=None):
+    """Clock pin at half supply to each dout bit at half supply, the slowest bit and read."""
+    lines.append(f"let {result} = 0")
+    lines.append(f"compose {result}_edges values " + " ".join(str(n) for n in edges))
+    lines.append("let index = 0")
+    lines.append(f"while index lt length({result}_edges)")
+    lines.append(f"  let start = {result}_edges[index]*per - per/4")
+    lines.append(f"  foreach bit {' '.join(str(b) for b in range(BITS))}")
+    lines.append("    let delay = 1")
+    lines.append("    meas tran delay trig v(clk) val=$&half rise=1 td=$&start targ v(dout$bit) val=$&half cross=1 td=$&start")
+    lines.append(f"    let {result} = max({result}, delay)")
+    lines.append("  end")
+    lines.append("  let index = index + 1")
+    lines.append("end")
+
+
+def control_start(lines, stop_edges, saves):
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("save " + " ".join(saves))
+    lines.append(f"let stop = {stop_edges}*per")
+    lines.append("tran 20p $&stop")
+    lines.append("let half = vsup/2")
+
+
+def pattern_deck(path):
+    schedule, (first, last) = pattern_schedule()
+    lines = header("kouretainram pattern testbench", schedule)
+    saves = ["clk", "i(vmacro)"] + [f"dout{b}" for b in range(BITS)]
+    control_start(lines, len(schedule.edges) + 1, saves)
+    lines.append("")
+    lines.append("* reads, then dout held through the write after each alternating read")
+    read_checks(lines, schedule.reads, "read_errors")
+    read_checks(lines, schedule.holds, "hold_errors")
+    lines.append("let errors = read_errors + hold_errors")
+    lines.append("")
+    lines.append("* supply power over the alternating reads and writes")
+    lines.append(f"let from = {first}*per - per/4")
+    lines.append(f"let to = {last}*per - per/4")
+    lines.append("meas tran supply_current avg i(vmacro) from=$&from to=$&to")
+    lines.append("let power_mw = -supply_current*vsup*1e3")
+    lines.append("")
+    access_checks(lines, schedule.access_reads, "access")
+    lines.append("let access_ns = access*1e9")
+    lines.append("")
+    lines.append('echo "read_errors = $&read_errors"')
+    lines.append('echo "hold_errors = $&hold_errors"')
+    lines.append('echo "errors = $&errors"')
+    lines.append('echo "power_mw = $&power_mw"')
+    lines.append('echo "access_ns = $&access_ns"')
+    lines.append(".endc")
+    lines.append(".end")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def access_deck(path):
+    schedule = access_schedule()
+    lines = header("kouretainram access testbench", schedule)
+    saves = ["clk"] + [f"dout{b}" for b in range(BITS)]
+    control_start(lines, len(schedule.edges) + 1, saves)
+    lines.append("")
+    read_checks(lines, schedule.reads, "errors")
+    access_checks(lines, schedule.access_reads, "access")
+    lines.append("let access_ns = access*1e9")
+    lines.append('echo "errors = $&errors"')
+    lines.append('echo "access_ns = $&access_ns"')
+    lines.append(".endc")
+    lines.append(".end")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sleep_deck(path):
+    schedule, (window_from, window_to), settled_reads = sleep_schedule()
+    lines = header("kouretainram sleep testbench", schedule)
+    nodesets = []
+    for word in range(WORDS):
+        for bit in range(BITS):
+            one = (checkerboard(word) >> bit) & 1
+            cell = f"xmacro.xcolumn{bit}.xcell{word}"
+            nodesets.append(f".nodeset v({cell}.q)={{{one}*vdd}} v({cell}.qb)={{{1 - one}*vdd}}")
+    lines.append("* settled sleep state: the cells hold the checkerboard")
+    lines.extend(nodesets)
+    lines.append("")
+    saves = ["clk", "sleep", "i(vmacro)", "xmacro.vddp", "xmacro.vdda"] + [f"dout{b}" for b in range(BITS)]
+    control_start(lines, len(schedule.edges) + 1, saves)
+    lines.append("")
+    lines.append("* settled window: current, rail levels and drift")
+    lines.append(f"let from = {window_from}*per")
+    lines.append(f"let to = {window_to}*per")
+    lines.append("meas tran sleep_current avg i(vmacro) from=$&from to=$&to")
+    lines.append("let sleep_na = -sleep_current*1e9")
+    lines.append("meas tran vddp_start find v(xmacro.vddp) at=$&from")
+    lines.append("meas tran vddp_end find v(xmacro.vddp) at=$&to")
+    lines.append("meas tran vdda_start find v(xmacro.vdda) at=$&from")
+    lines.append("meas tran vdda_end find v(xmacro.vdda) at=$&to")
+    lines.append("let window_us = (to - from)*1e6")
+    lines.append("let vddp_drift_mv_per_us = (vddp_end - vddp_start)*1e3/window_us")
+    lines.append("let vdda_drift_mv_per_us = (vdda_end - vdda_start)*1e3/window_us")
+    lines.append("let vdda_sleep_v = vdda_end")
+    lines.append("")
+    read_checks(lines, schedule.reads[:settled_reads], "errors_settled")
+    read_checks(lines, schedule.reads[settled_reads:], "errors_written")
+    lines.append("let errors = errors_settled + errors_written")
+    lines.append("")
+    lines.append("* wake: sleep pin falling to the last dout bit of the first read that must rise")
+    for case, (wake_edge, read_edge, value) in zip(("settled", "written"), schedule.wake_reads):
+        rising = [bit for bit in range(BITS) if (value >> bit) & 1]
+        lines.append(f"let wake_{case} = 0")
+        lines.append(f"let start = {wake_edge - 1}*per")
+        lines.append(f"foreach bit {' '.join(str(b) for b in rising)}")
+        lines.append("  let delay = 1")
+        lines.append("  meas tran delay trig v(sleep) val=$&half fall=1 td=$&start targ v(dout$bit) val=$&half rise=1 td=$&start")
+        lines.append(f"  let wake_{case} = max(wake_{case}, delay)")
+        lines.append("end")
+        lines.append(f"let wake_{case}_ns = wake_{case}*1e9")
+    lines.append("let wake_ns = max(wake_settled_ns, wake_written_ns)")
+    lines.append("")
+    for name in ("errors_settled", "errors_written", "errors", "wake_settled_ns", "wake_written_ns", "wake_ns",
+                 "sleep_na", "vdda_sleep_v", "vddp_drift_mv_per_us", "vdda_drift_mv_per_us"):
+        lines.append(f'echo "{name} = $&{name}"')
+    lines.append(".endc")
+    lines.append(".end")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="bench", type=pathlib.Path)
+    arguments = parser.parse_args()
+    pattern_deck(arguments.out / "pattern.sp")
+    access_deck(arguments.out / "access.sp")
+    sleep_deck(arguments.out / "sleep.sp")
+
+
+if __name__ == "__main__":
+    main()
