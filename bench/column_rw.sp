@@ -41,65 +41,80 @@ xwire_wl0 wl0 0 wire_wordline
 
 xcol wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen wd0 sae iso q vdd vdd 0 column
 
-* periphery of the other 15 columns as load on pre_n, wen and sae
+* the other 15 columns' periphery and row 0 cells, as load on the control lines and wl0
 xpw1 bl1 blb1 pre_n wen wd1 vdd 0 precharge_write
 xsa1 bl1 blb1 sae iso q1 vdd 0 sense_amp
+xcell1 bl1 blb1 wl0 vdd 0 bitcell
 xwire_bl1 bl1 0 wire_bitline
 xwire_blb1 blb1 0 wire_bitline
 xpw2 bl2 blb2 pre_n wen wd2 vdd 0 precharge_write
 xsa2 bl2 blb2 sae iso q2 vdd 0 sense_amp
+xcell2 bl2 blb2 wl0 vdd 0 bitcell
 xwire_bl2 bl2 0 wire_bitline
 xwire_blb2 blb2 0 wire_bitline
 xpw3 bl3 blb3 pre_n wen wd3 vdd 0 precharge_write
 xsa3 bl3 blb3 sae iso q3 vdd 0 sense_amp
+xcell3 bl3 blb3 wl0 vdd 0 bitcell
 xwire_bl3 bl3 0 wire_bitline
 xwire_blb3 blb3 0 wire_bitline
 xpw4 bl4 blb4 pre_n wen wd4 vdd 0 precharge_write
 xsa4 bl4 blb4 sae iso q4 vdd 0 sense_amp
+xcell4 bl4 blb4 wl0 vdd 0 bitcell
 xwire_bl4 bl4 0 wire_bitline
 xwire_blb4 blb4 0 wire_bitline
 xpw5 bl5 blb5 pre_n wen wd5 vdd 0 precharge_write
 xsa5 bl5 blb5 sae iso q5 vdd 0 sense_amp
+xcell5 bl5 blb5 wl0 vdd 0 bitcell
 xwire_bl5 bl5 0 wire_bitline
 xwire_blb5 blb5 0 wire_bitline
 xpw6 bl6 blb6 pre_n wen wd6 vdd 0 precharge_write
 xsa6 bl6 blb6 sae iso q6 vdd 0 sense_amp
+xcell6 bl6 blb6 wl0 vdd 0 bitcell
 xwire_bl6 bl6 0 wire_bitline
 xwire_blb6 blb6 0 wire_bitline
 xpw7 bl7 blb7 pre_n wen wd7 vdd 0 precharge_write
 xsa7 bl7 blb7 sae iso q7 vdd 0 sense_amp
+xcell7 bl7 blb7 wl0 vdd 0 bitcell
 xwire_bl7 bl7 0 wire_bitline
 xwire_blb7 blb7 0 wire_bitline
 xpw8 bl8 blb8 pre_n wen wd8 vdd 0 precharge_write
 xsa8 bl8 blb8 sae iso q8 vdd 0 sense_amp
+xcell8 bl8 blb8 wl0 vdd 0 bitcell
 xwire_bl8 bl8 0 wire_bitline
 xwire_blb8 blb8 0 wire_bitline
 xpw9 bl9 blb9 pre_n wen wd9 vdd 0 precharge_write
 xsa9 bl9 blb9 sae iso q9 vdd 0 sense_amp
+xcell9 bl9 blb9 wl0 vdd 0 bitcell
 xwire_bl9 bl9 0 wire_bitline
 xwire_blb9 blb9 0 wire_bitline
 xpw10 bl10 blb10 pre_n wen wd10 vdd 0 precharge_write
 xsa10 bl10 blb10 sae iso q10 vdd 0 sense_amp
+xcell10 bl10 blb10 wl0 vdd 0 bitcell
 xwire_bl10 bl10 0 wire_bitline
 xwire_blb10 blb10 0 wire_bitline
 xpw11 bl11 blb11 pre_n wen wd11 vdd 0 precharge_write
 xsa11 bl11 blb11 sae iso q11 vdd 0 sense_amp
+xcell11 bl11 blb11 wl0 vdd 0 bitcell
 xwire_bl11 bl11 0 wire_bitline
 xwire_blb11 blb11 0 wire_bitline
 xpw12 bl12 blb12 pre_n wen wd12 vdd 0 precharge_write
 xsa12 bl12 blb12 sae iso q12 vdd 0 sense_amp
+xcell12 bl12 blb12 wl0 vdd 0 bitcell
 xwire_bl12 bl12 0 wire_bitline
 xwire_blb12 blb12 0 wire_bitline
 xpw13 bl13 blb13 pre_n wen wd13 vdd 0 precharge_write
 xsa13 bl13 blb13 sae iso q13 vdd 0 sense_amp
+xcell13 bl13 blb13 wl0 vdd 0 bitcell
 xwire_bl13 bl13 0 wire_bitline
 xwire_blb13 blb13 0 wire_bitline
 xpw14 bl14 blb14 pre_n wen wd14 vdd 0 precharge_write
 xsa14 bl14 blb14 sae iso q14 vdd 0 sense_amp
+xcell14 bl14 blb14 wl0 vdd 0 bitcell
 xwire_bl14 bl14 0 wire_bitline
 xwire_blb14 blb14 0 wire_bitline
 xpw15 bl15 blb15 pre_n wen wd15 vdd 0 precharge_write
 xsa15 bl15 blb15 sae iso q15 vdd 0 sense_amp
+xcell15 bl15 blb15 wl0 vdd 0 bitcell
 xwire_bl15 bl15 0 wire_bitline
 xwire_blb15 blb15 0 wire_bitline
 
@@ -121,7 +136,7 @@ cdout q 0 10f
 
 .options method=gear
 .tran 10p {first+7*period}
-.save v(clk_gated) v(q) v(sae) v(wen) v(pre_n) v(wl0) v(xcol.bl) v(xcol.blb) v(xcol.xcell0.q) v(vdd)
+.save i(vsupply) v(clk_gated) v(q) v(sae) v(wen) v(pre_n) v(wl0) v(xcol.bl) v(xcol.blb) v(xcol.xcell0.q) v(vdd)
 .csparam first={first}
 .csparam period={period}
 
@@ -199,6 +214,11 @@ let settled = 0.95 * vdd_level
 meas tran precharge5 trig v(pre_n) val=$&half fall=1 td=$&t targ v(xcol.bl) val=$&settled rise=1 td=$&t
 let precharge_ns = 1e9 * precharge5
 
+* supply energy a cycle over the six operations
+let t7 = first + 7 * period
+meas tran supply_current avg i(vsupply) from=$&t1 to=$&t7
+let energy_pj = -1e12 * supply_current * vdd_level * period
+
 echo "errors = $&errors"
 echo "access_ns = $&access_ns"
 echo "wordline_ns = $&wordline_ns"
@@ -206,6 +226,7 @@ echo "sae_ns = $&sae_ns"
 echo "split_mv = $&split_mv"
 echo "write_spare = $&write_spare"
 echo "precharge_ns = $&precharge_ns"
+echo "energy_pj = $&energy_pj"
 .endc
 
 .end

@@ -42,6 +42,7 @@ let low = -0.06
 let high = 0.06
 let bad = 0
 
+* bracket
 alterparam vdiff = $&low
 reset
 tran 5p 2n
@@ -61,6 +62,7 @@ if $qhigh < 0.5
   let bad = 1
 end
 
+* bisection, 0.12 mV resolution
 if bad > 0
   echo "error: sa_offset search does not bracket, q $qlow at the low end and $qhigh at the high end"
 else

@@ -44,9 +44,11 @@ xsettle1 settle1 clock_time vddp vss sg13g2_dlygate4sd3_1
 xsettle decoded settle1 vddp vss sg13g2_dlygate4sd1_1
 
 * sense delay
-* wl_en gate, wordline driver and a 120 mV split at ss
-xsense1 sense1 decoded vddp vss sg13g2_dlygate4sd3_1
-xsense sensed sense1 vddp vss sg13g2_dlygate4sd1_1
+* About 0.27 ns at ss, for the wl_en gate, a 0.2 ns wordline driver and a split
+* of 150 mV or more. The split grows by about 3 mV a ps at ss, so a slower
+* wordline driver needs this delay retuned.
+xsense1 sense1 decoded vddp vss sg13g2_dlygate4sd1_1
+xsense sensed sense1 vddp vss sg13g2_buf_1
 
 * write pulse length
 xpulse1 pulse1 decoded vddp vss sg13g2_dlygate4sd3_1

@@ -37,10 +37,12 @@ module sequencer #(
     logic       asleep;
     logic       awake;
     logic       enable;
+    logic       reset;
     logic       hold;
     logic       hold_n;
     logic       hold_set;
     logic       hold_clear;
+    logic       hold_force;
     logic       clk_held_n;
     logic       clk_held;
 
@@ -48,6 +50,7 @@ module sequencer #(
     assign asleep = (step == Asleep) & sleep;
     assign awake = ~asleep;
     assign enable = rst_n & awake;
+    assign reset = ~rst_n;
 
     // clock hold ahead of the clock gate
     // The lgcp's own clock inverters follow clk even with its gate closed, so
@@ -61,10 +64,11 @@ module sequencer #(
         .Y(hold_set)
     );
 
-    sg13g2_nor3_1 u_hold_clear (
+    sg13g2_nor4_1 u_hold_clear (
         .A(clk),
         .B(asleep),
         .C(hold_n),
+        .D(reset),
         .Y(hold_clear)
     );
 
@@ -74,9 +78,17 @@ module sequencer #(
         .Y(hold)
     );
 
-    sg13g2_nor2_1 u_hold_n (
+    // reset sets hold in the low phase, so the latch never starts unknown
+    sg13g2_nor2_1 u_hold_force (
+        .A(clk),
+        .B(rst_n),
+        .Y(hold_force)
+    );
+
+    sg13g2_nor3_1 u_hold_n (
         .A(hold_set),
         .B(hold),
+        .C(hold_force),
         .Y(hold_n)
     );
 

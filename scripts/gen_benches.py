@@ -167,7 +167,7 @@ def header(title, schedule):
     lines.append(".param per={1u/clock_mhz}")
     lines.append(".csparam per={per}")
     lines.append(".csparam vsup={vdd}")
-    lines.append(".options method=gear reltol=1e-4")
+    lines.append(".options method=gear klu")
     lines.append("")
     lines.append("* supplies: the macro through 1 ohm, drivers and loads from their own rail")
     lines.append("vmacro vfeed 0 {vdd}")
@@ -242,7 +242,8 @@ def control_start(lines, stop_edges, saves):
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(saves))
     lines.append(f"let stop = {stop_edges}*per")
-    lines.append("tran 20p $&stop")
+    lines.append("* a 1 ns step ceiling, since ngspice otherwise caps every step at tstep")
+    lines.append("tran 100p $&stop 0 1n")
     lines.append("let half = vsup/2")
 
 
