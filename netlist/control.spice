@@ -7,32 +7,59 @@ xtie reset_n vddp vss sg13g2_tiehi
 xclock_reg clock_reg clk_gated vddp vss sg13g2_buf_4
 xclock_time clock_time clk_gated vddp vss sg13g2_buf_2
 
+* input hold delay
+* Every input passes a delay cell before its flop. The clock reaches the flops
+* about 0.55 ns after the clk pin at ss and 100 C, later than an input launched
+* 0.5 ns after the edge may change, so without it the flops take the next value.
+xhold_ce ce_held ce vddp vss sg13g2_dlygate4sd3_1
+xhold_we we_held we vddp vss sg13g2_dlygate4sd3_1
+xhold_a0 a0_held a0 vddp vss sg13g2_dlygate4sd3_1
+xhold_a1 a1_held a1 vddp vss sg13g2_dlygate4sd3_1
+xhold_a2 a2_held a2 vddp vss sg13g2_dlygate4sd3_1
+xhold_a3 a3_held a3 vddp vss sg13g2_dlygate4sd3_1
+xhold_d0 d0_held d0 vddp vss sg13g2_dlygate4sd3_1
+xhold_d1 d1_held d1 vddp vss sg13g2_dlygate4sd3_1
+xhold_d2 d2_held d2 vddp vss sg13g2_dlygate4sd3_1
+xhold_d3 d3_held d3 vddp vss sg13g2_dlygate4sd3_1
+xhold_d4 d4_held d4 vddp vss sg13g2_dlygate4sd3_1
+xhold_d5 d5_held d5 vddp vss sg13g2_dlygate4sd3_1
+xhold_d6 d6_held d6 vddp vss sg13g2_dlygate4sd3_1
+xhold_d7 d7_held d7 vddp vss sg13g2_dlygate4sd3_1
+xhold_d8 d8_held d8 vddp vss sg13g2_dlygate4sd3_1
+xhold_d9 d9_held d9 vddp vss sg13g2_dlygate4sd3_1
+xhold_d10 d10_held d10 vddp vss sg13g2_dlygate4sd3_1
+xhold_d11 d11_held d11 vddp vss sg13g2_dlygate4sd3_1
+xhold_d12 d12_held d12 vddp vss sg13g2_dlygate4sd3_1
+xhold_d13 d13_held d13 vddp vss sg13g2_dlygate4sd3_1
+xhold_d14 d14_held d14 vddp vss sg13g2_dlygate4sd3_1
+xhold_d15 d15_held d15 vddp vss sg13g2_dlygate4sd3_1
+
 * input registers
 * ce is accepted only where ready was already high
-xaccept accept ce ready vddp vss sg13g2_and2_1
+xaccept accept ce_held ready vddp vss sg13g2_and2_1
 xreg_op op clock_reg accept reset_n vddp vss sg13g2_dfrbpq_1
-xreg_we write write_n clock_reg we reset_n vddp vss sg13g2_dfrbp_1
+xreg_we write write_n clock_reg we_held reset_n vddp vss sg13g2_dfrbp_1
 * drive 2: address fans out into the predecoders
-xreg_a0 ra0 clock_reg a0 reset_n vddp vss sg13g2_dfrbpq_2
-xreg_a1 ra1 clock_reg a1 reset_n vddp vss sg13g2_dfrbpq_2
-xreg_a2 ra2 clock_reg a2 reset_n vddp vss sg13g2_dfrbpq_2
-xreg_a3 ra3 clock_reg a3 reset_n vddp vss sg13g2_dfrbpq_2
-xreg_d0 wd0 clock_reg d0 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d1 wd1 clock_reg d1 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d2 wd2 clock_reg d2 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d3 wd3 clock_reg d3 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d4 wd4 clock_reg d4 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d5 wd5 clock_reg d5 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d6 wd6 clock_reg d6 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d7 wd7 clock_reg d7 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d8 wd8 clock_reg d8 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d9 wd9 clock_reg d9 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d10 wd10 clock_reg d10 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d11 wd11 clock_reg d11 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d12 wd12 clock_reg d12 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d13 wd13 clock_reg d13 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d14 wd14 clock_reg d14 reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d15 wd15 clock_reg d15 reset_n vddp vss sg13g2_dfrbpq_1
+xreg_a0 ra0 clock_reg a0_held reset_n vddp vss sg13g2_dfrbpq_2
+xreg_a1 ra1 clock_reg a1_held reset_n vddp vss sg13g2_dfrbpq_2
+xreg_a2 ra2 clock_reg a2_held reset_n vddp vss sg13g2_dfrbpq_2
+xreg_a3 ra3 clock_reg a3_held reset_n vddp vss sg13g2_dfrbpq_2
+xreg_d0 wd0 clock_reg d0_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d1 wd1 clock_reg d1_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d2 wd2 clock_reg d2_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d3 wd3 clock_reg d3_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d4 wd4 clock_reg d4_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d5 wd5 clock_reg d5_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d6 wd6 clock_reg d6_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d7 wd7 clock_reg d7_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d8 wd8 clock_reg d8_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d9 wd9 clock_reg d9_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d10 wd10 clock_reg d10_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d11 wd11 clock_reg d11_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d12 wd12 clock_reg d12_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d13 wd13 clock_reg d13_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d14 wd14 clock_reg d14_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d15 wd15 clock_reg d15_held reset_n vddp vss sg13g2_dfrbpq_1
 
 * operation
 xread reading op write_n vddp vss sg13g2_and2_1

@@ -204,16 +204,17 @@ def read_checks(lines, checks, counter):
     if not checks:
         return
     lines.append(f"compose {counter}_edges values " + " ".join(str(n) for n, _ in checks))
-    for bit in range(BITS):
-        values = " ".join(str((value >> bit) & 1) for _, value in checks)
-        lines.append(f"compose {counter}_bit{bit} values {values}")
+    # one expected bit a check and a dout bit, in check-major order
+    values = " ".join(str((value >> bit) & 1) for _, value in checks for bit in range(BITS))
+    lines.append(f"compose {counter}_expected values {values}")
     lines.append(f"let {counter} = 0")
     lines.append("let index = 0")
     lines.append(f"while index lt length({counter}_edges)")
     lines.append(f"  let when = {counter}_edges[index]*per + per - {SAMPLE_BEFORE_NS}n")
     lines.append(f"  foreach bit {' '.join(str(b) for b in range(BITS))}")
     lines.append("    meas tran level find v(dout$bit) at=$&when")
-    lines.append(f"    let expected = {counter}_bit$bit[index]")
+    lines.append(f"    let position = index*{BITS} + $bit")
+    lines.append(f"    let expected = {counter}_expected[position]")
     lines.append(f"    let wrong = (expected gt 0.5)*(level lt {HIGH_FRACTION}*vsup) + (expected lt 0.5)*(level gt {LOW_FRACTION}*vsup)")
     lines.append(f"    let {counter} = {counter} + wrong")
     lines.append("  end")
@@ -244,6 +245,7 @@ def control_start(lines, stop_edges, saves):
     lines.append(f"let stop = {stop_edges}*per")
     lines.append("* a 1 ns step ceiling, since ngspice otherwise caps every step at tstep")
     lines.append("tran 100p $&stop 0 1n")
+    lines.append("rusage totiter traniter tranpoints trantime time")
     lines.append("let half = vsup/2")
 
 

@@ -1,0 +1,9 @@
+Input hold at the slow corner
+=============================
+
+At ss, 1.08 V and 100 C the access bench read back zeros and wrong words (errors = 24, access
+bench, schematic). The address flops had taken the next cycle's address. The clock passes the
+sequencer's clock hold gate, the clock gate and the control block's clock buffer, and reached the
+flops about 0.55 ns after the clk pin, while the bench changes every input 0.5 ns after the edge.
+The inputs are now delayed by a dlygate4sd3 cell in front of each flop, which moves the hold time
+at the pin below zero at the cost of about 0.45 ns of setup time at ss.
