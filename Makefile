@@ -20,9 +20,9 @@ typ: build
 
 corners: build
 ifeq ($(ONLY),snm)
-	signoff sim $(CONFIG) snm --corner $(CORNERS) --at vdd=1.08,temp=100 --samples 200
+	signoff sim $(CONFIG) snm --corner $(CORNERS) --at vdd=1.08 --at temp=100 --samples 200
 else ifeq ($(ONLY),wm)
-	signoff sim $(CONFIG) write_margin --corner $(CORNERS) --at vdd=1.08,1.32,temp=-20 --samples 200
+	signoff sim $(CONFIG) write_margin --corner $(CORNERS) --at vdd=1.08,1.32 --at temp=-20 --samples 200
 else ifeq ($(ONLY),offset)
 	signoff sim $(CONFIG) sa_offset --corner tt --samples 200
 else

@@ -20,6 +20,7 @@ LOW_FRACTION = 0.3
 NOMINAL_MHZ = 150
 SLEEP_US = 1.0
 WAKE_TRIES = 7
+CLAMP_GUESS = 0.55
 
 
 def checkerboard(word):
@@ -130,7 +131,7 @@ def sleep_schedule():
     schedule = Schedule()
     sleep_edges = int(round(SLEEP_US * NOMINAL_MHZ))
 
-    # settled case: the run starts asleep in the DC state that the cells' nodesets pick
+    # settled case: the run starts asleep from the DC state with the cells set by .ic
     schedule.idle(2, rst_n=0, sleep=1)
     schedule.idle(sleep_edges - 2, sleep=1)
     window = (sleep_edges // 2, sleep_edges)
@@ -298,14 +299,17 @@ def access_deck(path):
 def sleep_deck(path):
     schedule, (window_from, window_to), settled_reads = sleep_schedule()
     lines = header("kouretainram sleep testbench", schedule)
-    nodesets = []
+    settings = []
     for word in range(WORDS):
         for bit in range(BITS):
             one = (checkerboard(word) >> bit) & 1
             cell = f"xmacro.xcolumn{bit}.xcell{word}"
-            nodesets.append(f".nodeset v({cell}.q)={{{one}*vdd}} v({cell}.qb)={{{1 - one}*vdd}}")
+            settings.append(f".ic v({cell}.q)={{{one}*{CLAMP_GUESS}*vdd}} v({cell}.qb)={{{1 - one}*{CLAMP_GUESS}*vdd}}")
     lines.append("* settled sleep state: the cells hold the checkerboard")
-    lines.extend(nodesets)
+    lines.append("* A .nodeset lost the cells to their metastable point during gmin stepping, so the")
+    lines.append("* operating point holds each storage node near the clamp level with .ic and lets go")
+    lines.append("* at the start of the transient.")
+    lines.extend(settings)
     lines.append("")
     saves = ["clk", "sleep", "i(vmacro)", "xmacro.vddp", "xmacro.vdda"] + [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
