@@ -31,7 +31,7 @@ endif
 
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(shell nproc)
 
 clean:
 	rm -rf build spec

@@ -40,8 +40,9 @@ named in signoff/pending.
    * - 4
      - With clk running in sleep, every flip-flop clocks and sleep current is about 20 uA.
      - serious
-     - The clock is gated at the pin. The kit's latch clock gate itself drew 2.1 uA at ff with clk
-       running, so the pin gate is an OR that holds clk_gated high in sleep.
+     - The clock is gated at the pin. The kit's latch clock gate itself drew 2.4 uA at ff with clk
+       running, so clk is stopped ahead of it by a nand2 held by a latch that changes only while
+       clk is low.
      - sleep bench runs clk through sleep; sleep_current row
    * - 5
      - Kit AND cells for dout isolation and five sequencer flip-flops leak 100 to 240 nA at ff,
@@ -97,20 +98,22 @@ named in signoff/pending.
      - At wake the first gated edge could be made by sleep itself while clk is high, a runt that
        can also sample sleep as it changes.
      - serious
-     - clk_gated rests high in sleep, so sleep falling while clk is high makes no edge, and the
-       first gated edge is the next rising edge of clk. The sleep step advances on any gated edge
-       without sampling sleep.
+     - The clock hold latch and the clock gate both change only while clk is low, so sleep
+       falling while clk is high makes no edge, and the first gated edge is the next rising edge
+       of clk. The sleep step advances on any gated edge without sampling sleep.
      - sleep bench, both cases; sequencer bench (not built)
    * - R2
      - Retention at the clamp level is judged only on matched, unaged cells, and no row holds
        vdda_sleep_v.
      - serious
-     - A hold butterfly of an aged, mismatched cell at the clamp level, wordline and bitlines at
-       ground.
-     - see signoff/pending
+     - A hold butterfly of an aged, mismatched cell at 0.5 V, wordline and bitlines at ground,
+       with mean minus 4 sigma above zero at every corner, and vdda_sleep_v held at 0.5 V or more.
+     - snm bench (snm_hold rows and the goal snm_hold_m4s_mv); vdda_sleep_floor row
    * - R3
      - Input hold time is unstated and every bench holds inputs for 0.5 ns.
      - moderate
-     - Setup and hold times for every input go in the datasheet's pin table, and the benches
-       launch inputs at the stated hold time.
-     - datasheet (not built)
+     - The case held: at ss and 100 C the clock reached the input flops 0.55 ns after the pin and
+       the flops took the next address. Every input now passes a delay cell ahead of its flop.
+       Setup and hold times for every input go in the datasheet's pin table, and the benches are
+       to launch inputs at the stated hold time.
+     - access bench at ss and 100 C; datasheet and hold-time launch (not built)
