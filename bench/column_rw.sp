@@ -170,10 +170,13 @@ meas tran wen_reads max v(wen) from=$&t3 to=$&t5
 let errors = (q_cleared gt half) + (q_read3 lt half) + (q_read4 lt half) + (q_held lt half) + (q_read6 gt half)
 let errors = errors + (wen_idle gt half) + (sae_idle gt half) + (sae_writes gt half) + (wen_reads gt half)
 
-* access from the clock edge
+* access from the clock edge. A measure that may find nothing when data is wrong is
+* preset to 1 s, so a miss prints as a figure far out of range; the level checks above count the data.
 let t = first + 3 * period - 0.3n
+let access_rise = 1
 meas tran access_rise trig v(clk_gated) val=$&half rise=1 td=$&t targ v(q) val=$&half rise=1 td=$&t
 let t = first + 6 * period - 0.3n
+let access_fall = 1
 meas tran access_fall trig v(clk_gated) val=$&half rise=1 td=$&t targ v(q) val=$&half fall=1 td=$&t
 let access_ns = 1e9 * (access_rise + access_fall + abs(access_rise - access_fall)) / 2
 
@@ -199,10 +202,12 @@ let split_mv = 1000 * (split3 + split6 - abs(split3 - split6)) / 2
 let t = first + 2 * period
 meas tran wl_rise2 when v(wl0)=$&half rise=1 td=$&t
 meas tran wl_fall2 when v(wl0)=$&half fall=1 td=$&t
+let flip2 = 1
 meas tran flip2 when v(xcol.xcell0.q)=$&half rise=1 td=$&t
 let t = first + 5 * period
 meas tran wl_rise5 when v(wl0)=$&half rise=1 td=$&t
 meas tran wl_fall5 when v(wl0)=$&half fall=1 td=$&t
+let flip5 = 1
 meas tran flip5 when v(xcol.xcell0.q)=$&half fall=1 td=$&t
 let spare2 = (wl_fall2 - flip2) / (wl_fall2 - wl_rise2)
 let spare5 = (wl_fall5 - flip5) / (wl_fall5 - wl_rise5)
@@ -211,6 +216,7 @@ let write_spare = (spare2 + spare5 - abs(spare2 - spare5)) / 2
 * precharge of a bitline written to ground
 let t = first + 5 * period + 0.3n
 let settled = 0.95 * vdd_level
+let precharge5 = 1
 meas tran precharge5 trig v(pre_n) val=$&half fall=1 td=$&t targ v(xcol.bl) val=$&settled rise=1 td=$&t
 let precharge_ns = 1e9 * precharge5
 

@@ -213,6 +213,8 @@ def read_checks(lines, checks, counter):
     lines.append(f"while index lt length({counter}_edges)")
     lines.append(f"  let when = {counter}_edges[index]*per + per - {SAMPLE_BEFORE_NS}n")
     lines.append(f"  foreach bit {' '.join(str(b) for b in range(BITS))}")
+    # a read that the run never reached leaves level at mid-supply, which is wrong either way
+    lines.append(f"    let level = {(HIGH_FRACTION + LOW_FRACTION) / 2}*vsup")
     lines.append("    meas tran level find v(dout$bit) at=$&when")
     lines.append(f"    let position = index*{BITS} + $bit")
     lines.append(f"    let expected = {counter}_expected[position]")
@@ -244,8 +246,9 @@ def control_start(lines, stop_edges, saves):
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(saves))
     lines.append(f"let stop = {stop_edges}*per")
-    lines.append("* a 1 ns step ceiling, since ngspice otherwise caps every step at tstep")
-    lines.append("tran 100p $&stop 0 1n")
+    lines.append("* a 0.25 ns step ceiling: without one ngspice caps every step at tstep, and with 1 ns")
+    lines.append("* the Newton solve failed as vddp came up through 0.45 V at ff and sf")
+    lines.append("tran 100p $&stop 0 0.25n")
     lines.append("rusage totiter traniter tranpoints trantime time")
     lines.append("let half = vsup/2")
 

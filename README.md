@@ -62,5 +62,5 @@ make corners ONLY=snm   # or wm, offset: the 200-sample runs at every corner of 
 ```
 
 `make` needs ngspice, Yosys, Python 3 with numpy and pytest, and the IHP SG13G2 kit under
-PDK_ROOT. scipy is installed by CI but not imported, because the SNM measurement needs only
-numpy's interpolation.
+PDK_ROOT. The SNM measurement needs only numpy's interpolation, so scipy is neither imported nor
+installed.
