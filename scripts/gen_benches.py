@@ -253,9 +253,36 @@ def control_start(lines, stop_edges, saves):
     lines.append("let half = vsup/2")
 
 
+def cell_contents(lines, words):
+    """Start every bitcell holding the given word values, near the clamp level.
+
+    The runs start in reset with the headers off. Left alone, the operating point puts every
+    cell at its metastable point, which no real array shows and which left the solver a
+    perfectly balanced latch in each of 256 cells as vdda came up.
+    """
+    for word, value in enumerate(words):
+        for bit in range(BITS):
+            one = (value >> bit) & 1
+            cell = f"xmacro.xcolumn{bit}.xcell{word}"
+            lines.append(f".ic v({cell}.q)={{{one}*{CLAMP_GUESS}*vdd}} v({cell}.qb)={{{1 - one}*{CLAMP_GUESS}*vdd}}")
+    lines.append("")
+
+
+def first_writes_inverted(schedule):
+    """Each word's start value: the inverse of the first data written to it, so every first
+    write must flip every cell; a word that is never written starts with the checkerboard."""
+    start = {}
+    for entry in schedule.edges:
+        if entry["ce"] and entry["we"] and entry["addr"] not in start:
+            start[entry["addr"]] = inverse(entry["din"])
+    return [start.get(word, checkerboard(word)) for word in range(WORDS)]
+
+
 def pattern_deck(path):
     schedule, (first, last) = pattern_schedule()
     lines = header("kouretainram pattern testbench", schedule)
+    lines.append("* power-up contents: the inverse of the first data written to each word")
+    cell_contents(lines, first_writes_inverted(schedule))
     saves = ["clk", "i(vmacro)"] + [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
     lines.append("")
@@ -286,6 +313,8 @@ def pattern_deck(path):
 def access_deck(path):
     schedule = access_schedule()
     lines = header("kouretainram access testbench", schedule)
+    lines.append("* power-up contents: the inverse of the first data written to each word")
+    cell_contents(lines, first_writes_inverted(schedule))
     saves = ["clk"] + [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
     lines.append("")
@@ -302,18 +331,11 @@ def access_deck(path):
 def sleep_deck(path):
     schedule, (window_from, window_to), settled_reads = sleep_schedule()
     lines = header("kouretainram sleep testbench", schedule)
-    settings = []
-    for word in range(WORDS):
-        for bit in range(BITS):
-            one = (checkerboard(word) >> bit) & 1
-            cell = f"xmacro.xcolumn{bit}.xcell{word}"
-            settings.append(f".ic v({cell}.q)={{{one}*{CLAMP_GUESS}*vdd}} v({cell}.qb)={{{1 - one}*{CLAMP_GUESS}*vdd}}")
     lines.append("* settled sleep state: the cells hold the checkerboard")
     lines.append("* A .nodeset lost the cells to their metastable point during gmin stepping, so the")
     lines.append("* operating point holds each storage node near the clamp level with .ic and lets go")
     lines.append("* at the start of the transient.")
-    lines.extend(settings)
-    lines.append("")
+    cell_contents(lines, [checkerboard(word) for word in range(WORDS)])
     saves = ["clk", "sleep", "i(vmacro)", "xmacro.vddp", "xmacro.vdda"] + [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
     lines.append("")
