@@ -351,6 +351,7 @@ def sleep_deck(path):
     lines.append("let window_us = (to - from)*1e6")
     lines.append("let vddp_drift_mv_per_us = (vddp_end - vddp_start)*1e3/window_us")
     lines.append("let vdda_drift_mv_per_us = (vdda_end - vdda_start)*1e3/window_us")
+    lines.append("let vdda_drift_abs_mv_per_us = abs(vdda_drift_mv_per_us)")
     lines.append("let vdda_sleep_v = vdda_end")
     lines.append("")
     read_checks(lines, schedule.reads[:settled_reads], "errors_settled")
@@ -371,7 +372,8 @@ def sleep_deck(path):
     lines.append("let wake_ns = max(wake_settled_ns, wake_written_ns)")
     lines.append("")
     for name in ("errors_settled", "errors_written", "errors", "wake_settled_ns", "wake_written_ns", "wake_ns",
-                 "sleep_na", "vdda_sleep_v", "vddp_drift_mv_per_us", "vdda_drift_mv_per_us"):
+                 "sleep_na", "vdda_sleep_v", "vddp_drift_mv_per_us", "vdda_drift_mv_per_us",
+                 "vdda_drift_abs_mv_per_us"):
         lines.append(f'echo "{name} = $&{name}"')
     lines.append(".endc")
     lines.append(".end")
