@@ -8,7 +8,6 @@ written in clock periods and follows the parameter clock_mhz.
 """
 
 import argparse
-import os
 import pathlib
 
 WORDS = 16
@@ -242,74 +241,9 @@ def access_checks(lines, edges, result, changing=None):
     lines.append("end")
 
 
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-KIT_DEVICES = {"sg13_lv_nmos": "sg13g2_lv_nmos_psp", "sg13_lv_pmos": "sg13g2_lv_pmos_psp"}
-
-
-def read_subcircuits(paths):
-    """Bodies of every .subckt in the given SPICE files, continuation lines joined."""
-    bodies = {}
-    for path in paths:
-        current = None
-        joined = []
-        for line in pathlib.Path(path).read_text().splitlines():
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        for line in joined:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                current = words[1].lower()
-                bodies.setdefault(current, [])
-            elif keyword == ".ends":
-                current = None
-            elif current is not None and not keyword.startswith("."):
-                bodies[current].append(words)
-    return bodies
-
-
-def kit_model_names(top_lines):
-    """The model copy of every kit transistor below the bench's top level.
-
-    The kit's transistor subcircuits each carry their own copy of the PSP model,
-    named after the instance path, as in xmacro.xcolumn0.xcell0.xpd_q:sg13g2_lv_nmos_psp.
-    """
-    pdk_root = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    files = sorted(pathlib.Path("netlist").glob("*.spice")) + [pdk_root / KIT_CELLS]
-    bodies = read_subcircuits(files)
-    names = []
-
-    def walk(instances, prefix):
-        for words in instances:
-            if not words[0].lower().startswith("x"):
-                continue
-            plain = [word for word in words if "=" not in word]
-            path, cell = prefix + plain[0].lower(), plain[-1].lower()
-            if cell in KIT_DEVICES:
-                names.append(f"{path}:{KIT_DEVICES[cell]}")
-            elif cell in bodies:
-                walk(bodies[cell], path + ".")
-            else:
-                raise SystemExit(f"gen_benches: no subcircuit {cell} for {path}")
-
-    walk([line.split() for line in top_lines if line and not line.startswith(("*", "."))], "")
-    return names
-
-
 def control_start(lines, stop_edges, saves):
     lines.append(".control")
     lines.append("set num_threads=1")
-    lines.append("* The kit's PSP cards switch on induced gate noise (swign=1). In a transient that")
-    lines.append("* only leaves an internal noise node in each transistor whose conductance can fall")
-    lines.append("* to nothing, and at ss the whole-macro runs stopped with a NaN solution (timestep")
-    lines.append("* too small at node vdd). swign shapes noise analysis alone, so every transistor's")
-    lines.append("* model copy is switched to swign=0 here.")
-    for name in kit_model_names(lines):
-        lines.append(f"altermod {name} swign=0")
     lines.append("save " + " ".join(saves))
     lines.append(f"let stop = {stop_edges}*per")
     lines.append("* a 0.25 ns step ceiling: without one ngspice caps every step at tstep, and with 1 ns")

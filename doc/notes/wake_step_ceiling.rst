@@ -1,18 +1,36 @@
-Whole-macro run stopped as vddp came up at ff and sf
-====================================================
+Whole-macro runs stopped with "timestep too small"
+==================================================
 
 What failed
-   The pattern bench at ff (1.32 V, 100 C) and at sf (1.08 V, -20 C) stopped during the first
-   wake-up with "Timestep too small ... trouble with node vdd", at 22 ns and 40 ns. The soft
-   header had brought vddp to about 0.45 V, where the control block's registers start to switch.
-   The read checks then printed errors = 0 for a run that never reached a read.
+   The whole-macro benches stopped partway with "Timestep too small ... trouble with node vdd",
+   at 1.25e-21 s or less. Seen on 2026-12-24 (signoff sim, one bench at one corner, schematic):
+   the pattern bench at ff (22 ns, first wake-up, vddp near 0.45 V), at sf (40 ns) and at ss
+   (288.971 ns, as the sense amplifiers fire on the read of word 8), and the sleep bench at ff
+   (1.009 us) and at ss (1.276 us, and 2.382 us with the present deck). The read checks of the
+   pattern bench printed errors = 0 for a run that never reached a read.
 
-Cause
-   A simulator failure, not a circuit one. With a step ceiling of 1 ns the solver took a 0.43 ns
-   step into the point where the periphery wakes and no smaller step converged. A run of the
-   same deck to 45 ns with a 0.25 ns ceiling went through, and vddp rose as at tt. A shunt
-   conductance of 1e-12 S on every node (rshunt) did not help.
+What was tried on the ss pattern run, which stops at the same picosecond every time
+   - step ceiling 1 ns and 0.25 ns, abstol 1e-10 with vntol 1e-5, reltol 1e-4, itl4 = 40, a 20 pF
+     capacitor on vdd: stopped at 288.971 ns, or at the initial time point (reltol 1e-4, sleep).
+   - the kit's induced-gate-noise switch set to 0 on all 3869 transistor model copies with
+     altermod: stopped at 288.971 ns, the trajectory unchanged.
+   - trapezoidal integration: went past 289 ns, stopped at 455 ns; at tt and 200 MHz it stopped
+     at 287 ns.
+   - Backward Euler (gear, maxord 1): still running after 68 minutes, too slow for CI.
+   - a 2 pF capacitor on vdd, a 20 pF capacitor on vddp, a 1 mOhm feed in place of 1 Ohm, or
+     saving every node: went past 289 ns. These change nothing that should matter, so they show
+     how sensitive the failure is, not a cause.
+   With ngdebug set, the operating point reported KLU singular matrices at the transistors'
+   internal noise nodes and a NaN at node vdd during gmin stepping; the operating point then
+   converged. The cause of the transient stop is not found.
 
-Fix
-   The generated benches use a 0.25 ns step ceiling. Every read check now starts from mid-supply,
-   so a read that a run never reached counts as wrong in both directions.
+Fix so far
+   - Every read check starts from mid-supply, so a read that a run never reached counts as
+     wrong in both directions.
+   - Every bitcell starts from a stored value (the inverse of its first write) instead of its
+     metastable point, which no real array shows. With it the sf pattern run went through.
+   - A 0.25 ns step ceiling. With it the ff pattern run went through.
+
+Open
+   The pattern and sleep benches at ss stop as above; the rows that need them are on the
+   pending list with this reason.
