@@ -22,7 +22,20 @@ What was tried on the ss pattern run, which stops at the same picosecond every t
      how sensitive the failure is, not a cause.
    With ngdebug set, the operating point reported KLU singular matrices at the transistors'
    internal noise nodes and a NaN at node vdd during gmin stepping; the operating point then
-   converged. The cause of the transient stop is not found.
+   converged.
+
+Where the NaN comes from
+   ngspice was run under gdb with the invalid-operation trap of the floating-point unit switched
+   on 90 s into the run (past the operating point, by a small preload library outside the
+   project). At 288.92 ns of the ss pattern run the trap fired inside the kit's compiled PSP
+   model (psp103.osdi, function eval_0, a sqrtsd instruction) on an argument of -7.8e-10: the
+   square root of one minus a quantity that rounding had put just above one. The NaN then
+   reaches the matrix, ngspice sees a NaN solution (reported against vdd, the first node it
+   checks), and no step size helps. The same instruction also fires in the first iterations of
+   the operating point. Single transistors swept at ss, tt and ff, -20, 27 and 100 C, over
+   forward and reverse drain bias, did not reproduce it, so the bias that triggers it is not
+   known. It is a fault of the model code as compiled, not of the circuit; the project does not
+   edit the kit.
 
 Fix so far
    - Every read check starts from mid-supply, so a read that a run never reached counts as
