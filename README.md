@@ -21,7 +21,42 @@ in a ready flag.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic: no block is drawn yet. Each comes from the CI run of
+2026-12-24 (commit 97c2c43) (`signoff run signoff/kouretainram.toml`, the whole configuration, on a clean clone),
+unless the row names another run. Rows that are not met, or not measured, are on
+signoff/pending with their reasons.
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| pattern_typ: errors at 150 MHz | 0 bits | not measured: the run stops at 428 ns | tt | pending |
+| pattern: errors at 150 MHz | 0 bits | 0 at ff, sf and fs; not measured at tt and ss (stops at 428 ns and 289 ns) | all | pending |
+| pattern_200mhz | 0 bits | 0 | tt | met |
+| power | 0.6 mW | not measured at tt; 0.853 mW at ff, 0.423 at sf, 0.458 at fs (no row there) | tt | pending |
+| access | 4.0 ns | 2.86 ns | ss, 100 C | met |
+| sleep_current | 300 nA | 1050 nA | ff | missed, pending |
+| retention | 0 bits | 0 at ff, sf and fs; not measured at tt and ss (stops at 1.08 us and 2.38 us) | all | pending |
+| wake | 40 ns | not measured (the ss run stops); 34.0 to 35.0 ns at ff, sf and fs | ss | pending |
+| vdda_sleep_floor (project) | at least 0.5 V | 0.816 V ff, 0.720 V sf, 0.620 V fs; not measured at tt and ss | all | pending |
+| sleep_settled (project) | at most 10 mV/us | 8.5 ff, 64 sf, 9.8 fs; not measured at tt and ss | all | pending |
+| column_typ (project) | 0 bits | 0 | tt | met; the planted fault makes it miss 4 bits |
+| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV | 5 corners, 200 samples | met |
+| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf and ss, 1.08 V, -20 C) | 10 conditions, 200 samples | met |
+| snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | met |
+| sa_offset_sigma | at most 8 mV | 6.03 mV | tt, 200 samples | met |
+
+The whole-macro benches stop at some corners with "timestep too small": ngspice receives a NaN
+from the kit's compiled PSP model (a square root of a number that rounding has put just below
+zero) and no step size gets past it. The design note "Whole-macro runs stopped with 'timestep too
+small'" gives what was tried; the rows that those runs feed are on signoff/pending.
+
+### Run times
+
+ngspice's own analysis time, from the run logs of the CI run of 2026-12-24 (commit 97c2c43) (eight runs at a time on
+eight cores): the pattern run at tt stopped at 428 ns after 2155 s, and at ss at 289 ns after 1422 s; the full pattern runs at ff, sf and fs took 1318, 1280 and 1282 s, and the access run 259 s. The plan allowed 6 minutes of CPU for one pattern run; ngspice needed
+about 22 ms for one Newton iteration of the whole macro against the 12 ms assumed, and about
+57,000 iterations for one full pattern run against about 30,000. The whole CI run took
+57 minutes (3418 s) of wall time against the plan's 30 minutes.
+
 
 ## Blocks
 
