@@ -54,7 +54,8 @@ small'" gives what was tried; the rows that those runs feed are on signoff/pendi
 ngspice's own analysis time, from the run logs of the CI run of 2026-12-24 (commit 97c2c43) (eight runs at a time on
 eight cores): the pattern run at tt stopped at 428 ns after 2155 s, and at ss at 289 ns after 1422 s; the full pattern runs at ff, sf and fs took 1318, 1280 and 1282 s, and the access run 259 s. The plan allowed 6 minutes of CPU for one pattern run; ngspice needed
 about 22 ms for one Newton iteration of the whole macro against the 12 ms assumed, and about
-57,000 iterations for one full pattern run against about 30,000. The whole CI run took
+57,000 iterations for one full pattern run against about 30,000 (57,875 iterations in 1274 s in
+the single-corner run `signoff sim ... pattern --corner ff` of 2026-12-24, schematic, outside CI). The whole CI run took
 57 minutes (3418 s) of wall time against the plan's 30 minutes.
 
 
