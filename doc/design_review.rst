@@ -82,7 +82,8 @@ named in signoff/pending.
      - With the wordline held through the SR latch, reads swing the bitlines fully and the clock
        energy was underestimated.
      - moderate
-     - The wordline falls from sae. The energy budget uses the kit's Liberty energies.
+     - The wordline falls just after sae (from the sense delay tap ahead of the sae driver,
+       see F4). The energy budget uses the kit's Liberty energies.
      - power row
    * - 12
      - The CPU budget summed to about 168 minutes.
@@ -117,3 +118,82 @@ named in signoff/pending.
        Setup and hold times for every input go in the datasheet's pin table, and the benches are
        to launch inputs at the stated hold time.
      - access bench at ss and 100 C; datasheet and hold-time launch (not built)
+
+Findings from the first whole-macro runs
+----------------------------------------
+
+The first landing was run again outside CI, one bench at one corner, with every node named
+below saved (ngspice, schematic). Each finding keeps its row here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The pattern bench stops at ss (288.971 ns) and tt (428.114 ns), and the sleep bench at ss
+       and tt, with "timestep too small". At the stop the 16 sense latches start to regenerate
+       with sae at 0.7 V. One Newton iterate puts the sense nodes near -141 V and +87 V, and
+       the kit's compiled PSP returns NaN for it, after which no step size recovers.
+     - serious (no figure at tt and ss)
+     - None in the circuit. The same decks run through with a compile of the kit's own PSP
+       source made here. The rows stay pending with a reason that starts with "tool:", and
+       that check stands in. See the note "Whole-macro runs stopped with 'timestep too small'".
+     - pattern and sleep rows at tt and ss (pending); the stand-in runs named in the pending
+       list
+   * - F2
+     - The ss pattern run takes 10.7 Newton iterations a timepoint (5.1 at ss and 100 C).
+       The extra iterations fall in the reads at -20 C, where channel charge drives the inner
+       nodes of NMOS stacks down to -0.49 V and the compiled model has no junction limiting.
+     - moderate
+     - None in the circuit yet. Every whole-macro log prints ngspice's rusage, and the
+       README gives iterations a timepoint and CPU time for each run.
+     - README run times
+   * - F3
+     - In the access bench at ss and 100 C, vddp falls from 1.08 V to 1.003 V (7%) during reads.
+     - serious
+     - The plan's droop budget is 8% (review case 6), not 5%. With the shorter read wordline
+       (F4) the lowest vddp is 1.0068 V (6.8%) in the access bench at ss and 100 C. The drop is
+       set by the sense amplifiers and dout drivers firing together and by about 2% of header
+       resistance at the start of each cycle. 50% and 100% more decoupling gave 1.0165 V and
+       1.0223 V in the same bench (scratch copies, one run each), so 5% would also need a wider
+       main header, which adds sleep current. Neither is taken, and the access bench prints
+       vddp's lowest level.
+     - vddp_droop row (at least 0.9936 V, ss, 100 C)
+   * - F4
+     - The read wordline stays high about 0.75 ns after sae, so the read bitline of every column
+       falls to ground in every read.
+     - moderate
+     - Reads end the wordline from the sense delay tap ahead of the sae gate and driver
+       (control, xstop), so the wordline falls 0.1 to 0.2 ns after sae. The tap one gate
+       earlier dropped the wordline ahead of sae and cut the split to 50 mV in column_rw at ss,
+       so it was not kept.
+     - column_rw at every corner; access bench prints the bitline split at sae (sense_split
+       row and the goal split_over_offset)
+   * - F5
+     - Sleep current is 1050 nA at ff, 1.32 V and 100 C, against at most 300 nA, with vdda at
+       0.82 V.
+     - serious
+     - Open. The breakdown and the next design steps are in the pending list.
+     - sleep_current row (pending)
+   * - F6
+     - The settled sleep window still drifts at tt and sf (78 and 64 mV/us).
+     - moderate
+     - Open, see the note "Settled sleep window still drifting".
+     - sleep_settled row (pending)
+   * - F7
+     - At ss and -20 C the node between the two off PMOS of the sequencer's nor3 (x7, soft_n)
+       sits at 1.256 V, 0.18 V above vdd, with no DC path.
+     - minor
+     - None. It is the inner node of an off pull-up stack in a kit cell, pushed up by gate
+       coupling. Its junction to the n-well is forward-biased by 0.18 V, which at -20 C passes
+       no current that matters, and the next rising input recharges it. The same run shows 315
+       nodes more than 50 mV above vdd and 159 below -0.2 V. The furthest out, read one by one,
+       are inner nodes of series stacks in kit cells and in the project's own gates. It
+       matters only to the solver (F2).
+     - ss pattern run with every node saved, read back (see F1)
+

@@ -83,9 +83,11 @@ xpulse pulsed pulse1 vddp vss sg13g2_dlygate4sd2_1
 xpulse_n pulsed_n pulsed vddp vss sg13g2_inv_1
 
 * wordline enable
-* falls when sae rises on reads and at the end of the pulse on writes
+* Reads end the wordline from the sense delay tap ahead of the sae gate and driver, so
+* the wordline falls about 0.1 to 0.2 ns after sae instead of 0.7 ns later with the
+* bitline at ground. The tap before it (sense1) dropped the wordline ahead of sae.
 xwrite_done write_done writing pulsed vddp vss sg13g2_and2_1
-xstop stop_n sae write_done vddp vss sg13g2_nor2_1
+xstop stop_n reading sensed write_done vddp vss sg13g2_a21oi_1
 xwl_gate wl_gate op decoded stop_n vddp vss sg13g2_and3_1
 * buf_4: 16 wordline gates in the decoder and the row route
 xwl_buf wl_en wl_gate vddp vss sg13g2_buf_4

@@ -241,6 +241,29 @@ def access_checks(lines, edges, result, changing=None):
     lines.append("end")
 
 
+def split_checks(lines, edges, first, last):
+    """vddp's lowest level over the reads, and the smallest bitline split of column 0 at sae."""
+    lines.append("* vddp droop over the reads and the bitline split as sae crosses half supply")
+    lines.append(f"let from = {first}*per")
+    lines.append(f"let to = {last}*per")
+    lines.append("meas tran vddp_min_v min v(xmacro.vddp) from=$&from to=$&to")
+    lines.append("let split = 1")
+    lines.append("compose split_edges values " + " ".join(str(n) for n in edges))
+    lines.append("let index = 0")
+    lines.append("while index lt length(split_edges)")
+    lines.append("  let start = split_edges[index]*per")
+    # a failed measure keeps its old value, so a sae that never fires gives no split
+    lines.append("  let bl_sense = 0")
+    lines.append("  let blb_sense = 0")
+    lines.append("  meas tran bl_sense find v(xmacro.xcolumn0.bl) when v(xmacro.sae)=$&half rise=1 td=$&start")
+    lines.append("  meas tran blb_sense find v(xmacro.xcolumn0.blb) when v(xmacro.sae)=$&half rise=1 td=$&start")
+    lines.append("  let split = min(split, abs(bl_sense - blb_sense))")
+    lines.append("  let index = index + 1")
+    lines.append("end")
+    lines.append("let split_mv = split*1e3")
+    lines.append("")
+
+
 def control_start(lines, stop_edges, saves):
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -315,14 +338,20 @@ def access_deck(path):
     lines = header("kouretainram access testbench", schedule)
     lines.append("* power-up contents: the inverse of the first data written to each word")
     cell_contents(lines, first_writes_inverted(schedule))
-    saves = ["clk"] + [f"dout{b}" for b in range(BITS)]
+    saves = ["clk", "xmacro.vddp", "xmacro.sae", "xmacro.xcolumn0.bl", "xmacro.xcolumn0.blb"]
+    saves += [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
     lines.append("")
     read_checks(lines, schedule.reads, "errors")
     access_checks(lines, schedule.access_reads, "access")
     lines.append("let access_ns = access*1e9")
+    lines.append("")
+    read_edges = [number for number, _ in schedule.reads]
+    split_checks(lines, schedule.access_reads, min(read_edges), max(read_edges) + 1)
     lines.append('echo "errors = $&errors"')
     lines.append('echo "access_ns = $&access_ns"')
+    lines.append('echo "vddp_min_v = $&vddp_min_v"')
+    lines.append('echo "split_mv = $&split_mv"')
     lines.append(".endc")
     lines.append(".end")
     path.write_text("\n".join(lines) + "\n")
