@@ -140,11 +140,13 @@ below saved (ngspice, schematic). Each finding keeps its row here.
        with sae at 0.7 V. One Newton iterate puts the sense nodes near -141 V and +87 V, and
        the kit's compiled PSP returns NaN for it, after which no step size recovers.
      - serious (no figure at tt and ss)
-     - None in the circuit. The same decks run through with a compile of the kit's own PSP
-       source made here. The rows stay pending with a reason that starts with "tool:", and
-       that check stands in. See the note "Whole-macro runs stopped with 'timestep too small'".
-     - pattern and sleep rows at tt and ss (pending); the stand-in runs named in the pending
-       list
+     - With the shorter read wordline (F4) the tt pattern run goes through at 4.79 iterations
+       a timepoint. The ss pattern run still stops (195.647 ns, as sae fires). Rows that need
+       a run that stops stay pending with a reason that starts with "tool:", and the same
+       deck with rshunt = 1e9 stands in. See the note "Whole-macro runs stopped with
+       'timestep too small'".
+     - pattern_typ and power at tt; pattern, retention and wake rows where a run stops
+       (pending, with the stand-in figures)
    * - F2
      - The ss pattern run takes 10.7 Newton iterations a timepoint (5.1 at ss and 100 C).
        The extra iterations fall in the reads at -20 C, where channel charge drives the inner

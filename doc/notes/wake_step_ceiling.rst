@@ -2,48 +2,98 @@ Whole-macro runs stopped with "timestep too small"
 ==================================================
 
 What failed
-   The whole-macro benches stopped partway with "Timestep too small ... trouble with node vdd",
-   at 1.25e-21 s or less. Seen on 2026-12-24 (signoff sim, one bench at one corner, schematic):
-   the pattern bench at ff (22 ns, first wake-up, vddp near 0.45 V), at sf (40 ns) and at ss
-   (288.971 ns, as the sense amplifiers fire on the read of word 8), and the sleep bench at ff
-   (1.009 us) and at ss (1.276 us, and 2.382 us with the present deck). The read checks of the
-   pattern bench printed errors = 0 for a run that never reached a read.
+   Before the shorter read wordline (below), the whole-macro benches stopped partway with
+   "Timestep too small ... trouble with node vdd", at a step of 3e-22 s. The pattern bench
+   stopped at tt (428.114 ns, read of the last words)
+   and at ss (288.971 ns, read of word 8), and the sleep bench at tt (1.081 us) and ss
+   (2.382 us). The pattern, access and sleep benches ran to their end at ff, sf and fs. An
+   earlier deck also stopped at ff (22 ns, vddp coming up through 0.45 V) and sf (40 ns),
+   which the 0.25 ns step ceiling and the stored power-up contents fixed.
 
-What was tried on the ss pattern run, which stops at the same picosecond every time
-   - step ceiling 1 ns and 0.25 ns, abstol 1e-10 with vntol 1e-5, reltol 1e-4, itl4 = 40, a 20 pF
-     capacitor on vdd: stopped at 288.971 ns, or at the initial time point (reltol 1e-4, sleep).
-   - the kit's induced-gate-noise switch set to 0 on all 3869 transistor model copies with
+Where it stops
+   Both pattern stops are the same event. The sleep stops were not read back. The kit's
+   models were used unchanged, every node
+   was saved and the runs were read back (ngspice, schematic, 2026-12-24). The last accepted
+   point is a read with sae at 0.70 V and rising, so the 16 sense-amplifier latches have
+   just started to regenerate. At ss the sense nodes of column 9 are at 1.047 V and 0.984 V
+   and the tail at 0.55 V. The bitline is 1.138 V, which is 93 mV above vddp (1.045 V) and
+   58 mV above vdd, because pre_n rising and sae rising each couple it up by a few tens of
+   millivolts. At tt the picture is the same (sae 0.71 V, bl 1.258 V against vddp 1.163 V
+   and vdd 1.2 V).
+
+   The Newton iterate that fails was printed with a compile of the kit's PSP Verilog-A that
+   reports any terminal beyond 30 V (OpenVAF on this machine, diagnosis only). At the same
+   read of the ss run, 289.05 ns into a trajectory that differs slightly because of the
+   compile, one iterate puts the sense nodes of column 9 at -141 V and +87 V, its tail at
+   7.6 V and vddp at 0.71 V, and the other 15 sense amplifiers likewise. So the update blows
+   up in the linearised latches of all 16 columns at once, where the cross-coupled pairs give
+   negative conductance against the capacitance of the step. Nothing in the compiled PSP
+   limits a junction or gate voltage between iterations (the Verilog-A has no $limit), so the
+   iterate is not pulled back.
+
+Why the run cannot recover
+   The JUNCAP SRH term of such an iterate takes the square root of a number just below zero
+   (-7.8e-10), so the device returns NaN. ngspice then cuts the step eight times over and
+   over, down to 3e-22 s, and every attempt fails. A compile of the same Verilog-A source
+   made here behaves the same way. It moves the ss stop from 288.971 ns to 468.9 ns and stops
+   the tt pattern run at the same 428.114 ns and the tt sleep run at the same 1.081 us, so the
+   compiled code is not the cause. Copies with 1 pS across every junction, or without the
+   induced-gate-noise node, also gave no lasting change (288.971 ns, and past 300 ns at ss,
+   where the run was ended). The cause is the Newton iteration that diverges at the
+   regenerating latches.
+
+   Cold makes these iterates more frequent. At ss and -20 C the run takes 5.1 Newton
+   iterations a timepoint over its first 133 ns (wake and the first writes, 12,053 for
+   2,379) and 14.5 from there to the stop (the last writes and the reads), and 159 nodes
+   (ss) go below -0.2 V at some point, down
+   to -0.49 V. Those are the inner nodes of series NMOS stacks in kit cells and in the
+   project's own gates, charged negative by channel charge when the upper device turns off,
+   with a junction too cold to clamp them. 315 nodes rise more than 50 mV above vdd,
+   the highest 1.34 V inside the sequencer's clock gate. None of this harms the circuit, but
+   each forward-biased junction needs more Newton iterations without limiting.
+
+What was tried on the ss pattern run
+   - step ceiling 1 ns and 0.25 ns, abstol 1e-10 with vntol 1e-5, reltol 1e-4, itl4 = 40, a
+     20 pF capacitor on vdd: stopped at 288.971 ns, or at the initial time point (reltol
+     1e-4, sleep).
+   - the kit's induced-gate-noise switch set to 0 on all 3869 transistor copies with
      altermod: stopped at 288.971 ns, the trajectory unchanged.
-   - trapezoidal integration: went past 289 ns, stopped at 455 ns; at tt and 200 MHz it stopped
-     at 287 ns.
+   - trapezoidal integration: went past 289 ns, stopped at 455 ns; at tt and 200 MHz it
+     stopped at 287 ns.
    - Backward Euler (gear, maxord 1): still running after 68 minutes, too slow for CI.
-   - a 2 pF capacitor on vdd, a 20 pF capacitor on vddp, a 1 mOhm feed in place of 1 Ohm, or
-     saving every node: went past 289 ns. These change nothing that should matter, so they show
-     how sensitive the failure is, not a cause.
-   With ngdebug set, the operating point reported KLU singular matrices at the transistors'
-   internal noise nodes and a NaN at node vdd during gmin stepping; the operating point then
-   converged.
+   - KLU replaced by Sparse 1.3, or rshunt = 1e12: stopped at 288.971 ns after the same
+     62,956 iterations. rshunt = 1e10: stopped at 288.971 ns. cshunt = 1e-16: stopped at
+     382.3 ns.
+   - rshunt = 1e9 (1 nS from every node, about 20 uA in all, which changes the circuit):
+     ran to its end with 0 errors in 5.1 iterations a timepoint.
+   - a 2 pF capacitor on vdd, a 20 pF capacitor on vddp or a 1 mOhm feed in place of 1 Ohm:
+     went past 289 ns. These change nothing that should matter, so they show how sensitive
+     the failure is, not a cause.
+   - saving every node (save all) at ss and tt with the kit's models, for the read-back
+     above: stopped at 288.971 ns and 428.114 ns, as the plain decks do. An earlier note
+     had a save-every-node run going past 289 ns; that deck was not kept.
 
-Where the NaN comes from
-   ngspice was run under gdb with the invalid-operation trap of the floating-point unit switched
-   on 90 s into the run (past the operating point, by a small preload library outside the
-   project). At 288.92 ns of the ss pattern run the trap fired inside the kit's compiled PSP
-   model (psp103.osdi, function eval_0, a sqrtsd instruction) on an argument of -7.8e-10: the
-   square root of one minus a quantity that rounding had put just above one. The NaN then
-   reaches the matrix, ngspice sees a NaN solution (reported against vdd, the first node it
-   checks), and no step size helps. The same instruction also fires in the first iterations of
-   the operating point. Single transistors swept at ss, tt and ff, -20, 27 and 100 C, over
-   forward and reverse drain bias, did not reproduce it, so the bias that triggers it is not
-   known. It is a fault of the model code as compiled, not of the circuit; the project does not
-   edit the kit.
+Shorter read wordline
+   The read wordline now falls just after sae instead of 0.7 ns later (design review F4), so
+   the read bitline no longer runs to ground, and below it at -20 C. This was made as a design
+   fix, before its effect on the solver was known. With it the tt pattern run goes through
+   with 0 errors in 4.79 iterations a timepoint (54,364 for 11,357, 1591 s of analysis time),
+   against 9.8 and the stop at 428 ns before. The ss pattern run still stops, now at
+   195.647 ns, 2.3 ns after read edge 29, where sae fires, with 10.8 iterations a timepoint
+   (signoff's decks run by ngspice outside CI, schematic, 2026-12-24).
 
-Fix so far
+Conclusion
+   The rows that need the runs that still stop stay on the pending list with a reason that
+   starts with "tool:". The check that stands in is the same deck that signoff writes for
+   that bench and corner (build/signoff/.../spec/BENCH/CORNER/run.sp), run by ngspice with
+   rshunt = 1e9 added to its .options line. That is the setting that finished before, and
+   it adds 1 nS from every node to ground (about 20 uA in all), so the stand-in's current
+   and power figures read high. Its figures are in the pending list and are not a sign-off.
+
+Fixes kept from earlier runs
    - Every read check starts from mid-supply, so a read that a run never reached counts as
      wrong in both directions.
-   - Every bitcell starts from a stored value (the inverse of its first write) instead of its
-     metastable point, which no real array shows. With it the sf pattern run went through.
+   - Every bitcell starts from a stored value (the inverse of its first write) instead of
+     its metastable point, which no real array shows. With it the sf pattern run went
+     through.
    - A 0.25 ns step ceiling. With it the ff pattern run went through.
-
-Open
-   The pattern and sleep benches at ss stop as above; the rows that need them are on the
-   pending list with this reason.
