@@ -22,42 +22,66 @@ in a ready flag.
 ## Results
 
 All figures below come from the schematic: no block is drawn yet. Each comes from the CI run of
-2026-12-24 (commit 97c2c43) (`signoff run signoff/kouretainram.toml`, the whole configuration, on a clean clone),
-unless the row names another run. Rows that are not met, or not measured, are on
-signoff/pending with their reasons.
+2026-12-24 on commit 6ac8bd2 (`bash .ci/run` on a clean clone with an empty HOME, which runs
+`signoff run signoff/kouretainram.toml` whole), unless the row names another run. Rows that are
+not met are on signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
-| pattern_typ: errors at 150 MHz | 0 bits | not measured: the run stops at 428 ns | tt | pending |
-| pattern: errors at 150 MHz | 0 bits | 0 at ff, sf and fs; not measured at tt and ss (stops at 428 ns and 289 ns) | all | pending |
+| pattern_typ: errors at 150 MHz | 0 bits | 0 | tt | met |
+| pattern: errors at 150 MHz | 0 bits | 0 at tt, ff, sf and fs; not measured at ss (the run stops at 195.6 ns) | all | pending (tool) |
 | pattern_200mhz | 0 bits | 0 | tt | met |
-| power | 0.6 mW | not measured at tt; 0.853 mW at ff, 0.423 at sf, 0.458 at fs (no row there) | tt | pending |
-| access | 4.0 ns | 2.86 ns | ss, 100 C | met |
+| power | 0.6 mW | 0.535 mW | tt | met |
+| access | 4.0 ns | 2.88 ns | ss, 100 C | met |
+| vddp_droop (project) | at least 0.9936 V | 1.0068 V | ss, 100 C | met |
+| sense_split (project, recorded) | none | 260 mV | ss, 100 C | recorded |
+| split_over_offset (project goal) | at least 6 | 43.1 (260 mV over 6.03 mV) | ss split over tt sigma | met |
 | sleep_current | 300 nA | 1050 nA | ff | missed, pending |
-| retention | 0 bits | 0 at ff, sf and fs; not measured at tt and ss (stops at 1.08 us and 2.38 us) | all | pending |
-| wake | 40 ns | not measured (the ss run stops); 34.0 to 35.0 ns at ff, sf and fs | ss | pending |
-| vdda_sleep_floor (project) | at least 0.5 V | 0.816 V ff, 0.720 V sf, 0.620 V fs; not measured at tt and ss | all | pending |
-| sleep_settled (project) | at most 10 mV/us | 8.5 ff, 64 sf, 9.8 fs; not measured at tt and ss | all | pending |
-| column_typ (project) | 0 bits | 0 | tt | met; the planted fault makes it miss 4 bits |
-| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV | 5 corners, 200 samples | met |
-| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf and ss, 1.08 V, -20 C) | 10 conditions, 200 samples | met |
+| retention | 0 bits | 0 at every corner | all | met |
+| wake | 40 ns | 35.5 ns | ss | met |
+| vdda_sleep_floor (project) | at least 0.5 V | 0.821 tt, 0.650 ss, 0.816 ff, 0.720 sf, 0.620 fs | all | met |
+| sleep_settled (project) | at most 10 mV/us | 77.9 tt, 38.2 ss, 8.5 ff, 63.6 sf, 9.8 fs | all | missed, pending |
+| column_typ (project) | 0 bits | 0 | tt | met; the planted fault makes it miss bits |
+| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | met |
+| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | met |
 | snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | met |
 | sa_offset_sigma | at most 8 mV | 6.03 mV | tt, 200 samples | met |
 
-The whole-macro benches stop at some corners with "timestep too small": ngspice receives a NaN
-from the kit's compiled PSP model (a square root of a number that rounding has put just below
-zero) and no step size gets past it. The design note "Whole-macro runs stopped with 'timestep too
-small'" gives what was tried; the rows that those runs feed are on signoff/pending.
+The read wordline now falls just after sae instead of 0.7 ns later, so a read no longer pulls
+its bitline to ground. With that change the whole-macro runs finish at every corner except the
+pattern run at ss, which stops with "timestep too small" as the 16 sense latches regenerate: a
+Newton iterate diverges there and the kit's PSP model returns NaN for it. The design note
+"Whole-macro runs stopped with 'timestep too small'" gives the node, the iterate and what was
+tried, and the pending row gives the stand-in run with rshunt = 1e9 (0 errors at ss).
+
+CI runs every mismatch row with the 200 fixed-seed samples that the lock sets, at each corner
+of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own.
 
 ### Run times
 
-ngspice's own analysis time, from the run logs of the CI run of 2026-12-24 (commit 97c2c43) (eight runs at a time on
-eight cores): the pattern run at tt stopped at 428 ns after 2155 s, and at ss at 289 ns after 1422 s; the full pattern runs at ff, sf and fs took 1318, 1280 and 1282 s, and the access run 259 s. The plan allowed 6 minutes of CPU for one pattern run; ngspice needed
-about 22 ms for one Newton iteration of the whole macro against the 12 ms assumed, and about
-57,000 iterations for one full pattern run against about 30,000 (57,875 iterations in 1274 s in
-the single-corner run `signoff sim ... pattern --corner ff` of 2026-12-24, schematic, outside CI). The whole CI run took
-57 minutes (3418 s) of wall time against the plan's 30 minutes.
+ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
+run logs of the CI run above (eight runs at a time on eight cores, so each run shares the
+machine):
 
+| Run | Iterations | Timepoints | Iterations a timepoint | Analysis time |
+|---|---|---|---|---|
+| pattern, tt | 54,364 | 11,357 | 4.79 | 1596 s |
+| pattern, ss (stops at 195.6 ns) | 40,822 | 3,780 | 10.80 | 1168 s |
+| pattern, ff | 55,174 | 11,925 | 4.63 | 1662 s |
+| pattern, sf | 56,371 | 11,359 | 4.96 | 1696 s |
+| pattern, fs | 53,940 | 10,758 | 5.01 | 1621 s |
+| pattern, tt, 200 MHz | 53,369 | 10,930 | 4.88 | 1466 s |
+| access, ss, 100 C | 11,348 | 2,226 | 5.10 | 338 s |
+| sleep, tt | 92,942 | 25,642 | 3.62 | 2685 s |
+| sleep, ss | 93,442 | 24,823 | 3.76 | 2668 s |
+| sleep, ff | 96,517 | 26,577 | 3.63 | 2763 s |
+| sleep, sf | 95,401 | 25,410 | 3.75 | 2668 s |
+| sleep, fs | 94,862 | 25,545 | 3.71 | 2550 s |
+
+The whole CI run took 77 minutes (4632 s) of wall time, against the aim of 30 minutes, and the 12 whole-macro runs
+alone used 382 minutes of analysis time, against about 200 for the whole sign-off run. On a machine of two cores it would not
+finish within CI's 120 minutes. This is on signoff/pending (ci_time). The plan allowed 6 minutes
+of CPU for one pattern run and 5 for one sleep run.
 
 ## Blocks
 
