@@ -145,8 +145,8 @@ below saved (ngspice, schematic). Each finding keeps its row here.
        a run that stops stay pending with a reason that starts with "tool:", and the same
        deck with rshunt = 1e9 stands in. See the note "Whole-macro runs stopped with
        'timestep too small'".
-     - pattern_typ and power at tt; pattern, retention and wake rows where a run stops
-       (pending, with the stand-in figures)
+     - pattern_typ and power at tt; the sleep rows at every corner; pattern at ss (pending,
+       with the stand-in figures)
    * - F2
      - The ss pattern run takes 10.7 Newton iterations a timepoint (5.1 at ss and 100 C).
        The extra iterations fall in the reads at -20 C, where channel charge drives the inner

@@ -82,6 +82,10 @@ Shorter read wordline
    195.647 ns, 2.3 ns after read edge 29, where sae fires, with 10.8 iterations a timepoint
    (signoff's decks run by ngspice outside CI, schematic, 2026-12-24).
 
+   In the CI run of 2026-12-24 on commit 6ac8bd2 the sleep runs at tt and ss also go through
+   (0 errors, 3.6 and 3.8 iterations a timepoint), and the pattern run at ss stops at
+   195.647 ns as above.
+
 Conclusion
    The rows that need the runs that still stop stay on the pending list with a reason that
    starts with "tool:". The check that stands in is the same deck that signoff writes for
