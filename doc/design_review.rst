@@ -140,8 +140,7 @@ below saved (ngspice, schematic). Each finding keeps its row here.
        with sae at 0.7 V. One Newton iterate puts the sense nodes near -141 V and +87 V, and
        the kit's compiled PSP returns NaN for it, after which no step size recovers.
      - serious (no figure at tt and ss)
-     - With the shorter read wordline (F4) the tt pattern run goes through at 4.79 iterations
-       a timepoint. The ss pattern run still stops (195.647 ns, as sae fires). Rows that need
+     - With the shorter read wordline (F4) the tt pattern run goes through at 4.79 iterations a timepoint (CI run of 2026-12-24 on commit 6ac8bd2, schematic). The ss pattern run still stops (195.647 ns, as sae fires). Rows that need
        a run that stops stay pending with a reason that starts with "tool:", and the same
        deck with rshunt = 1e9 stands in. See the note "Whole-macro runs stopped with
        'timestep too small'".
@@ -158,11 +157,10 @@ below saved (ngspice, schematic). Each finding keeps its row here.
    * - F3
      - In the access bench at ss and 100 C, vddp falls from 1.08 V to 1.003 V (7%) during reads.
      - serious
-     - The plan's droop budget is 8% (review case 6), not 5%. With the shorter read wordline
-       (F4) the lowest vddp is 1.0068 V (6.8%) in the access bench at ss and 100 C. The drop is
+     - The plan's droop budget is 8% (review case 6), not 5%. With the shorter read wordline (F4) the lowest vddp is 1.0068 V (6.8%) in the access bench at ss and 100 C (CI run of 2026-12-24 on commit 6ac8bd2, schematic). The drop is
        set by the sense amplifiers and dout drivers firing together and by about 2% of header
        resistance at the start of each cycle. 50% and 100% more decoupling gave 1.0165 V and
-       1.0223 V in the same bench (scratch copies, one run each), so 5% would also need a wider
+       1.0223 V in the same bench (scratch copies of the access deck, schematic, one run each), so 5% would also need a wider
        main header, which adds sleep current. Neither is taken, and the access bench prints
        vddp's lowest level.
      - vddp_droop row (at least 0.9936 V, ss, 100 C)
@@ -172,7 +170,7 @@ below saved (ngspice, schematic). Each finding keeps its row here.
      - moderate
      - Reads end the wordline from the sense delay tap ahead of the sae gate and driver
        (control, xstop), so the wordline falls 0.1 to 0.2 ns after sae. The tap one gate
-       earlier dropped the wordline ahead of sae and cut the split to 50 mV in column_rw at ss,
+       earlier dropped the wordline ahead of sae and cut the split to 50 mV in column_rw at ss (scratch copy of the deck, schematic),
        so it was not kept.
      - column_rw at every corner; access bench prints the bitline split at sae (sense_split
        row and the goal split_over_offset)

@@ -22,6 +22,9 @@ What was seen
    wordline clamps take 26.9 nA and the 16 dout clamps 19.3 nA of it.
 
 Causes
+   The figures below come from single-gate, single-cell and single-device scratch benches at
+   ff, 1.32 V and 100 C (schematic, one run each, 2026-12-24).
+
    - Sequencer. clk drives the pull-up next to vdd in the nand2, nor2, nor3 and nor4 of the
      clock hold, so while clk is low each of those devices leaks from vdd into the clk pin
      through its gate. A single nor2 draws 36.9 nA with clk on that input and 7.7 nA with clk
@@ -37,8 +40,9 @@ Causes
 
 Options measured on parts, not taken
    - A cell with 0.15/0.5 um pull-ups and 0.4 um pull-downs saves 89 nA for the array (vdda
-     0.846 V at ff, 0.634 V at fs). With 20 samples at every corner the aged read SNM falls from
-     115.9 to 80.3 mV and the write margin rises from 290.4 to 324.3 mV (mean minus 4 sigma),
+     0.846 V at ff, 0.634 V at fs). With 20 samples at every corner (signoff sim snm and
+     write_margin, schematic) the aged read SNM falls from 115.9
+     to 80.3 mV and the write margin rises from 290.4 to 324.3 mV (mean minus 4 sigma),
      but the settled window then drifts 16 mV/us, and access time and the whole-macro runs
      were not checked.
    - sg13g2_buf_1 in place of the iso buffer saves 13 nA. The iso edges were not timed.

@@ -4,53 +4,51 @@ Whole-macro runs stopped with "timestep too small"
 What failed
    Before the shorter read wordline (below), the whole-macro benches stopped partway with
    "Timestep too small ... trouble with node vdd", at a step of 3e-22 s. The pattern bench
-   stopped at tt (428.114 ns, read of the last words)
-   and at ss (288.971 ns, read of word 8), and the sleep bench at tt (1.081 us) and ss
-   (2.382 us). The pattern, access and sleep benches ran to their end at ff, sf and fs. An
-   earlier deck also stopped at ff (22 ns, vddp coming up through 0.45 V) and sf (40 ns),
-   which the 0.25 ns step ceiling and the stored power-up contents fixed.
+   stopped at tt (428.114 ns, read of the last words) and at ss (288.971 ns, read of word
+   8), and the sleep bench at tt (1.081 us) and ss (2.382 us). The pattern, access and sleep
+   benches ran to their end at ff, sf and fs. An earlier deck also stopped at ff (22 ns,
+   vddp coming up through 0.45 V) and sf (40 ns), which the 0.25 ns step ceiling and the
+   stored power-up contents fixed.
 
 Where it stops
    Both pattern stops are the same event. The sleep stops were not read back. The kit's
-   models were used unchanged, every node
-   was saved and the runs were read back (ngspice, schematic, 2026-12-24). The last accepted
-   point is a read with sae at 0.70 V and rising, so the 16 sense-amplifier latches have
-   just started to regenerate. At ss the sense nodes of column 9 are at 1.047 V and 0.984 V
-   and the tail at 0.55 V. The bitline is 1.138 V, which is 93 mV above vddp (1.045 V) and
-   58 mV above vdd, because pre_n rising and sae rising each couple it up by a few tens of
-   millivolts. At tt the picture is the same (sae 0.71 V, bl 1.258 V against vddp 1.163 V
-   and vdd 1.2 V).
+   models were used unchanged, every node was saved and the runs were read back (ngspice,
+   schematic, 2026-12-24). The last accepted point is a read with sae at 0.70 V and rising,
+   so the 16 sense-amplifier latches have just started to regenerate. At ss the sense nodes
+   of column 9 are at 1.047 V and 0.984 V and the tail at 0.55 V. The bitline is 1.138 V,
+   which is 93 mV above vddp (1.045 V) and 58 mV above vdd, because pre_n rising and sae
+   rising each couple it up by a few tens of millivolts. At tt the picture is the same (sae
+   0.71 V, bl 1.258 V against vddp 1.163 V and vdd 1.2 V).
 
    The Newton iterate that fails was printed with a compile of the kit's PSP Verilog-A that
    reports any terminal beyond 30 V (OpenVAF on this machine, diagnosis only). At the same
    read of the ss run, 289.05 ns into a trajectory that differs slightly because of the
    compile, one iterate puts the sense nodes of column 9 at -141 V and +87 V, its tail at
    7.6 V and vddp at 0.71 V, and the other 15 sense amplifiers likewise. So the update blows
-   up in the linearised latches of all 16 columns at once, where the cross-coupled pairs give
-   negative conductance against the capacitance of the step. Nothing in the compiled PSP
-   limits a junction or gate voltage between iterations (the Verilog-A has no $limit), so the
-   iterate is not pulled back.
+   up in the linearised latches of all 16 columns at once, where the cross-coupled pairs
+   give negative conductance against the capacitance of the step. Nothing in the compiled
+   PSP limits a junction or gate voltage between iterations (the Verilog-A has no $limit),
+   so the iterate is not pulled back.
 
 Why the run cannot recover
    The JUNCAP SRH term of such an iterate takes the square root of a number just below zero
    (-7.8e-10), so the device returns NaN. ngspice then cuts the step eight times over and
    over, down to 3e-22 s, and every attempt fails. A compile of the same Verilog-A source
-   made here behaves the same way. It moves the ss stop from 288.971 ns to 468.9 ns and stops
-   the tt pattern run at the same 428.114 ns and the tt sleep run at the same 1.081 us, so the
-   compiled code is not the cause. Copies with 1 pS across every junction, or without the
-   induced-gate-noise node, also gave no lasting change (288.971 ns, and past 300 ns at ss,
-   where the run was ended). The cause is the Newton iteration that diverges at the
-   regenerating latches.
+   made here (OpenVAF on this machine, diagnosis only) behaves the same way. It moves the ss
+   stop from 288.971 ns to 468.9 ns and stops the tt pattern run at the same 428.114 ns and
+   the tt sleep run at the same 1.081 us, so the compiled code is not the cause. A copy with
+   1 pS across every junction stopped at 288.971 ns. A copy without the induced-gate-noise
+   node went past 300 ns at ss, where that run was ended, as the plain copy did. The cause
+   is the Newton iteration that diverges at the regenerating latches.
 
-   Cold makes these iterates more frequent. At ss and -20 C the run takes 5.1 Newton
+   Cold makes the solve harder. At ss and -20 C the run takes 5.1 Newton
    iterations a timepoint over its first 133 ns (wake and the first writes, 12,053 for
    2,379) and 14.5 from there to the stop (the last writes and the reads), and 159 nodes
-   (ss) go below -0.2 V at some point, down
-   to -0.49 V. Those are the inner nodes of series NMOS stacks in kit cells and in the
-   project's own gates, charged negative by channel charge when the upper device turns off,
-   with a junction too cold to clamp them. 315 nodes rise more than 50 mV above vdd,
-   the highest 1.34 V inside the sequencer's clock gate. None of this harms the circuit, but
-   each forward-biased junction needs more Newton iterations without limiting.
+   (ss) go below -0.2 V at some point, down to -0.49 V. The lowest of them, read one by one, are inner nodes of series NMOS stacks in kit cells and in the project's own gates, most likely pushed negative by channel charge when the upper device turns off, with a junction too cold to clamp them. 315 nodes
+   rise more than 50 mV above vdd, the highest 1.34 V inside the sequencer's clock gate.
+   None of this harms the circuit. Each forward-biased junction is taken to cost Newton
+   iterations, since nothing limits its voltage between iterations, but that was not
+   measured node by node.
 
 What was tried on the ss pattern run
    - step ceiling 1 ns and 0.25 ns, abstol 1e-10 with vntol 1e-5, reltol 1e-4, itl4 = 40, a
@@ -75,24 +73,25 @@ What was tried on the ss pattern run
 
 Shorter read wordline
    The read wordline now falls just after sae instead of 0.7 ns later (design review F4), so
-   the read bitline no longer runs to ground, and below it at -20 C. This was made as a design
-   fix, before its effect on the solver was known. With it the tt pattern run goes through
-   with 0 errors in 4.79 iterations a timepoint (54,364 for 11,357, 1591 s of analysis time),
-   against 9.8 and the stop at 428 ns before. The ss pattern run still stops, now at
-   195.647 ns, 2.3 ns after read edge 29, where sae fires, with 10.8 iterations a timepoint
-   (signoff's decks run by ngspice outside CI, schematic, 2026-12-24).
+   the read bitline no longer runs to ground, and below it at -20 C. This was made as a
+   design fix, before its effect on the solver was known. With it the tt pattern run goes
+   through with 0 errors in 4.79 iterations a timepoint (54,364 for 11,357, 1591 s of
+   analysis time), against 9.8 and the stop at 428 ns before. The ss pattern run still
+   stops, now at 195.647 ns, 2.3 ns after read edge 29, where sae fires, with 10.8
+   iterations a timepoint (signoff's decks run by ngspice outside CI, schematic,
+   2026-12-24).
 
    In the CI run of 2026-12-24 on commit 6ac8bd2 the sleep runs at tt and ss also go through
    (0 errors, 3.6 and 3.8 iterations a timepoint), and the pattern run at ss stops at
    195.647 ns as above.
 
 Conclusion
-   The rows that need the runs that still stop stay on the pending list with a reason that
+   The pattern row, whose ss run still stops, stays on the pending list with a reason that
    starts with "tool:". The check that stands in is the same deck that signoff writes for
    that bench and corner (build/signoff/.../spec/BENCH/CORNER/run.sp), run by ngspice with
-   rshunt = 1e9 added to its .options line. That is the setting that finished before, and
-   it adds 1 nS from every node to ground (about 20 uA in all), so the stand-in's current
-   and power figures read high. Its figures are in the pending list and are not a sign-off.
+   rshunt = 1e9 added to its .options line. That is the setting that finished before, and it
+   adds 1 nS from every node to ground (about 20 uA in all), so the stand-in's current and
+   power figures read high. Its figures are in the pending list and are not a sign-off.
 
 Fixes kept from earlier runs
    - Every read check starts from mid-supply, so a read that a run never reached counts as
@@ -101,3 +100,4 @@ Fixes kept from earlier runs
      its metastable point, which no real array shows. With it the sf pattern run went
      through.
    - A 0.25 ns step ceiling. With it the ff pattern run went through.
+

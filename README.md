@@ -41,7 +41,7 @@ not met are on signoff/pending with their reasons.
 | wake | 40 ns | 35.5 ns | ss | met |
 | vdda_sleep_floor (project) | at least 0.5 V | 0.821 tt, 0.650 ss, 0.816 ff, 0.720 sf, 0.620 fs | all | met |
 | sleep_settled (project) | at most 10 mV/us | 77.9 tt, 38.2 ss, 8.5 ff, 63.6 sf, 9.8 fs | all | missed, pending |
-| column_typ (project) | 0 bits | 0 | tt | met; the planted fault makes it miss bits |
+| column_typ (project) | 0 bits | 0 | tt | met; the planted fault makes it miss 4 bits |
 | snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | met |
 | wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | met |
 | snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | met |
@@ -52,7 +52,7 @@ its bitline to ground. With that change the whole-macro runs finish at every cor
 pattern run at ss, which stops with "timestep too small" as the 16 sense latches regenerate: a
 Newton iterate diverges there and the kit's PSP model returns NaN for it. The design note
 "Whole-macro runs stopped with 'timestep too small'" gives the node, the iterate and what was
-tried, and the pending row gives the stand-in run with rshunt = 1e9 (0 errors at ss).
+tried, and the pending row gives the stand-in run with rshunt = 1e9 (0 errors at ss; signoff's ss deck run by ngspice outside CI, schematic, 2026-12-24).
 
 CI runs every mismatch row with the 200 fixed-seed samples that the lock sets, at each corner
 of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own.
