@@ -183,7 +183,10 @@ below saved (ngspice, schematic). Each finding keeps its row here.
    * - F6
      - The settled sleep window still drifts at tt and sf (78 and 64 mV/us).
      - moderate
-     - Open, see the note "Settled sleep window still drifting".
+     - Open. Holding only the low node of each cell in the operating point starts vdda at its
+       settled level and meets the row at tt, ff and fs, but the whole sleep bench then stops
+       at ss and sf as sae fires (F1), so it is not taken. See the note "Settled sleep window
+       still drifting".
      - sleep_settled row (pending)
    * - F7
      - At ss and -20 C the node between the two off PMOS of the sequencer's nor3 (x7, soft_n)

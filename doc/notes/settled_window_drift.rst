@@ -3,23 +3,48 @@ Settled sleep window still drifting
 
 What was seen
    The settled case of the sleep bench starts asleep, with every storage node held by .ic at
-   0.55 of vdd and let go at the start of the transient. sleep_na and vdda_sleep_v are read over
-   the second half of its 1 us of sleep. In the runs of 2026-12-24 (signoff sim, sleep bench, one
-   corner each, schematic) vdda still moved over that window by 78 mV/us at tt (old deck, before
-   the drift figure was printed), 64 mV/us at sf, 9.8 mV/us at fs and 8.5 mV/us at ff, always
-   upwards: vdda settles above 0.55 of vdd at every corner run so far (0.82 V at tt and ff,
-   0.72 V at sf and 0.62 V at fs at the end of the window).
+   0.55 of vdd or at 0 V and let go at the start of the transient. sleep_na and vdda_sleep_v
+   are read over the second half of its 1 us of sleep. In the CI run of 2026-12-24 on commit
+   6ac8bd2 (schematic) vdda still moved over that window by 77.9 mV/us at tt, 38.2 at ss and
+   63.6 at sf, always upwards, against at most 10 mV/us (sleep_settled). It had settled at ff
+   (8.5) and fs (9.8).
 
 Cause
-   The starting level is one fraction of vdd for every corner, and vdda relaxes towards its own
-   level through the weak clamp diode with a time constant of the order of a microsecond.
+   The high node of every cell is held at 0.55 of vdd in the operating point, so vdda starts
+   there too. Its own sleep level is set where the clamp diode's current equals the leakage of
+   the array, and at a cold or slow corner that leakage is small, so vdda relaxes towards its
+   level with a time constant of microseconds. In a 40-cycle copy of the tt deck vdda rose
+   from 0.660 V at 245 mV/us and the vdd current fell from 317 nA to 214 nA, since vdd was
+   charging vdda's capacitance the whole time.
 
-Consequence
-   While vdda rises, vdd also charges vdda's capacitance, so sleep_na reads high and
-   vdda_sleep_v reads low. Both errors are on the safe side for their rows, but the figures are
-   not the settled ones the specification asks for.
+Fix tried
+   Holding only the node of each cell that stores a zero, at 0 V, leaves one solution for the
+   operating point, with the high node at vdda and vdda at its settled level. In 40-cycle
+   copies of the sleep deck (ngspice outside CI, schematic, one run each corner, 2026-12-24)
+   vdda then starts and stays at its sleep level, with a drift below 0.01 mV/us from cycle 20
+   to 40 at every corner:
 
-Fix (open)
-   The row sleep_settled asks for a drift of at most 10 mV/us at every corner and stays on the
-   pending list until it is met. A starting level nearer each corner's own settled level, or a
-   longer settled window, is the next step.
+   ======  ========  ==================================
+   Corner  vdda (V)  vdd current, cycles 20 to 40 (nA)
+   ======  ========  ==================================
+   tt      0.907     96
+   ss      0.800     -7
+   ff      0.816     1044
+   sf      0.841     -12
+   fs      0.622     246
+   ======  ========  ==================================
+
+   At ss and sf, 1.08 V and -20 C, the leakage is a few nA and the average of the supply
+   current over the clock edges is within about 10 nA of zero, so the small negative figure
+   is the resolution of the measurement, not a current into vdd.
+
+   The whole sleep bench with this start (signoff sim, one corner each, schematic,
+   2026-12-24) met sleep_settled at tt, ff and fs (0.0002 mV/us) with 0 errors, but stopped
+   with "timestep too small" at ss (2.3956 us, a read of the written case, after 184,386
+   iterations for 24,328 timepoints) and at sf (1.14184 us, a read of the settled case, after
+   78,090 for 10,998). Both stops fall about 2 ns after a read edge, as sae fires, which is
+   the divergence of the note "Whole-macro runs stopped with 'timestep too small'". The
+   operating points of the two ss decks differ only in vdda (0.594 V against 0.800 V) and by
+   about 1 mV on the bitlines, so the start changes nothing in the circuit but the array
+   rail. Taking it would have lost the retention row at ss and sf, so the bench keeps the
+   old start until that stop is solved, and the row stays pending.

@@ -49,8 +49,32 @@ Options measured on parts, not taken
    - clk on the inner input of the clock-hold gates saves about 150 nA, but the sequencer
      bench then slowed about twentyfold, with the node between the pull-ups left floating.
 
+Recorded attempts
+   A 40-cycle copy of the ff sleep deck that starts at its DC sleep state (the start tried in
+   the note "Settled sleep window still drifting") gives the settled current in a few
+   minutes. Three changes were tried on copies of it (ngspice outside CI, schematic, one run
+   each, 2026-12-24), with the current averaged over cycles 20 to 40:
+
+   =====================================================================  ========  ========
+   Copy                                                                   vdda (V)  nA
+   =====================================================================  ========  ========
+   as designed                                                            0.816     1044
+   1. cell with 0.15/0.5 um pull-ups and 0.4 um pull-downs                0.847     951
+   2. clk on the inner input of the three clock-hold nor gates            0.816     927
+   3. clamp of 0.15/4 um in place of 0.3/2 um, iso buffer sg13g2_buf_1    0.584     966
+   =====================================================================  ========  ========
+
+   The third copy takes vdda at fs, 1.08 V and 100 C, down to 0.466 V, below the 0.5 V that
+   the hold rows assume, so it cannot stand as it is. It also shows that the array's leakage
+   hardly depends on vdda: 0.23 V less takes only about 65 nA off the cells. All three
+   together would leave about 760 nA, so resizing within this architecture cannot reach
+   300 nA. None of the three is taken into the design. The second changes no logic and saves
+   the most, but the clock hold was drawn with clk on the outer device on purpose, and with
+   it on the inner one a copy of the sequencer bench ran about twenty times slower; its cold
+   corners were not run.
+
 Fix (open)
-   Resizing alone reaches about 950 nA. Under 300 nA needs an architecture change that goes
+   Resizing alone reaches about 760 nA at best. Under 300 nA needs an architecture change that goes
    through the design review first: raising the array's ground in sleep (a vssa rail near
    0.3 V through a footer and an NMOS clamp, which took one cell from 1.92 to 0.65 nA in a
    single-cell bench), and a sequencer whose idle state leaks far less than the kit cells
