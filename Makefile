@@ -3,7 +3,7 @@ CONFIG := signoff/kouretainram.toml
 CORNERS := tt,ss,ff,sf,fs
 ONLY ?= snm
 
-.PHONY: all build typ corners test clean
+.PHONY: all build typ corners test clean column column_layout
 
 all: build
 
@@ -29,9 +29,19 @@ else
 	$(error ONLY must be snm, wm or offset)
 endif
 
-test: build
+test: build column_layout
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/column.toml -j $(shell nproc)
 	signoff run $(CONFIG) -j $(shell nproc)
+
+column_layout:
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/draw_column.tcl < /dev/null
+
+column: column_layout
+	signoff extract signoff/column.toml column bitcell precharge_write sense_amp
+	signoff sim signoff/column.toml column_rw --corner $(CORNERS) -j 2
+	signoff sim signoff/column.toml sa_offset --corner tt
+	$${PYTHON_EXE:-python3} scripts/plot_column.py build/column/column.gds column doc/column_layout.png 2000
 
 clean:
 	rm -rf build spec

@@ -199,4 +199,13 @@ below saved (ngspice, schematic). Each finding keeps its row here.
        are inner nodes of series stacks in kit cells and in the project's own gates. It
        matters only to the solver (F2).
      - ss pattern run with every node saved, read back (see F1)
+   * - F8
+     - The drawn column's bitlines carry 29.6 and 25.3 fF of wiring, about five times the 6 fF
+       that the schematic's wire loads estimate, because a drawn cell is 7.0 um tall instead of
+       1.6 um. In column_rw on the extracted column the split at sae falls to 67 mV at ss, and
+       the extracted sense amplifier has a systematic offset of 14.4 mV at ss.
+     - serious (the schematic figures of the macro are optimistic)
+     - Open. The macro configuration keeps the schematic column until a more compact cell and
+       symmetric bitline and sense routing are drawn (doc/column.rst).
+     - column_rw in signoff/column.toml at every corner (0 errors); drawn_column (pending)
 

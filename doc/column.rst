@@ -1,0 +1,203 @@
+Drawn column
+============
+
+One column of kouretainram (16 bitcells, precharge_write and sense_amp, as in
+netlist/column.spice) is drawn by scripts/draw_column.tcl in Magic from the
+kit's device generators (sg13g2::sg13_lv_nmos and sg13g2::sg13_lv_pmos), with
+the sizes of the netlists. ``make column`` draws it into build/column/ (GDS and
+.mag), extracts it with ``signoff extract`` (capacitance only), reruns
+column_rw at every corner and sa_offset at tt on the extracted netlists, and
+redraws the figure below. signoff/column.toml judges DRC, LVS and column_rw on
+the layout.
+
+.. figure:: column_layout.png
+
+   The column as drawn by ``make column``, lying down: cell 15 on the left, the
+   sense amplifier on the right (layout, not extracted).
+
+Floorplan
+---------
+
+The column is 19.4 um wide and 179.0 um tall. From the bottom, the blocks are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Height (um)
+   * - xsense_amp
+     - sense_amp
+     - 52.6
+   * - xprecharge_write
+     - precharge_write
+     - 14.1
+   * - xcell0 to xcell15
+     - bitcell
+     - 7.0 each
+
+Each block is a cell of its own in the GDS and is judged on its own too. Its
+devices stand in rows. Above each row runs a channel of Metal2 tracks for the
+gates, and below it a channel for sources, drains and taps, one track for each
+net. Metal1 stubs run straight from each terminal to the track of its net.
+Every pmos row has its own nwell and nwell tap, and every nmos row a substrate
+tap. A net that reaches more than one channel gets a vertical Metal3 spine,
+placed over one of its own terminals or, for a port, left of the devices.
+
+bl, blb and the rails run on Metal3 spines right of the devices, at fixed
+places that every block shares, so they join across the blocks:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spine
+     - Offset from the devices' right edge (um)
+     - Length
+   * - bl
+     - 0.6
+     - from the sense amplifier's isolation row to the top
+   * - blb
+     - 2.6
+     - same as bl
+   * - vss
+     - 4.6
+     - whole column
+   * - vdda
+     - 5.6
+     - bitcells
+   * - vddp
+     - 6.1
+     - sense amplifier and precharge_write
+
+In every channel the two halves of a differential pair (bl and blb, pull and
+pullb, lose and loseb, sense and senseb, q and qb) take mirrored places, so
+both halves have the same neighbours. The input pair and the latch pmos of the
+sense amplifier, with their isolation devices and sense inverters, are mirrored
+about the row centre, and a dummy of the same size (all terminals on vss or
+vddp) stands beside each half.
+
+Ports
+-----
+
+Every port is labelled in the column cell on a short piece of metal of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - wl0 ... wl15
+     - Metal2
+     - left end of the cell's wordline track
+   * - pre_n, wen
+     - Metal2
+     - left end of their track in precharge_write
+   * - din
+     - Metal3
+     - foot of its spine in precharge_write
+   * - sae, iso, q
+     - Metal3
+     - foot of their spines, left of the sense amplifier
+   * - vss, vddp
+     - Metal3
+     - foot of their spines
+   * - vdda
+     - Metal3
+     - foot of its spine in xcell0
+
+Extracted wiring
+----------------
+
+The schematic for LVS is netlist/column.spice with layout/drawn_wires.spice,
+whose wire_bitline is empty, because the drawn bitlines carry their own
+capacitance. Wiring capacitance of the extracted column (signoff extract
+signoff/column.toml column, on the layout that ``make column`` draws):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - bl
+     - 29.6
+   * - blb
+     - 25.3
+   * - bl to blb
+     - 5.7
+   * - sae
+     - 11.9
+   * - xsense_amp sense, senseb
+     - 7.7, 6.4
+   * - xcell0 q, qb
+     - 4.4, 3.8
+   * - wl0
+     - 0.6
+
+The bitlines carry about five times the 6 fF that netlist/wire_loads.spice
+estimates. Each bitline spine is 135.2 um long, where the estimate assumed
+about 30 um, because a cell is 7.0 um tall instead of 1.6 um.
+
+Results
+-------
+
+column_rw on the extracted column at each corner of signoff/column.limits.toml,
+from the whole run ``signoff run signoff/column.toml``. The other fifteen
+columns' blocks in the bench are extracted too, and the control block comes
+from its schematic, since it has no layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Access (ns)
+     - Split at sae (mV)
+     - Wordline to sae (ns)
+     - Write spare
+     - Precharge (ns)
+   * - tt
+     - 0
+     - 1.63
+     - 92
+     - 0.16
+     - 0.42
+     - 0.35
+   * - ss
+     - 0
+     - 2.55
+     - 67
+     - 0.24
+     - 0.30
+     - 0.48
+   * - ff
+     - 0
+     - 1.21
+     - 110
+     - 0.12
+     - 0.51
+     - 0.29
+   * - sf
+     - 0
+     - 2.01
+     - 69
+     - 0.18
+     - 0.31
+     - 0.35
+   * - fs
+     - 0
+     - 2.12
+     - 81
+     - 0.21
+     - 0.45
+     - 0.47
+
+DRC (the kit's KLayout deck) and LVS pass for the column and for each of its
+three blocks in the same run. The run ends SIGNOFF FAIL on one item, column_rw,
+because signoff judges a row on the layout only when every cell of its bench is
+drawn, and control is not.
+
+The systematic offset of the extracted sense amplifier, with no mismatch, is
+-5.4 mV at tt and 14.4 mV at ss (signoff sim signoff/column.toml sa_offset
+--corner tt,ss, extracted layout), against -0.06 mV and 1.5 mV on the
+schematic.
