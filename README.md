@@ -101,6 +101,11 @@ alone used 382 minutes of analysis time, against about 200 for the whole sign-of
 finish within CI's 120 minutes. This is on signoff/pending (ci_time). The plan allowed 6 minutes
 of CPU for one pattern run and 5 for one sleep run.
 
+The CI run of 2026-12-24 on commit a253671 (clean clone, empty HOME), which adds the column's
+sign-off ahead of the macro's, took 83 minutes of wall time and 463 minutes of user CPU time on
+eight cores, ending SIGNOFF OPEN for both configurations with exit 0. Every whole-macro run in it
+took the same iterations and timepoints as in the table above.
+
 ## Blocks
 
 | Block | File | Ports |
