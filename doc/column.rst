@@ -112,7 +112,7 @@ Extracted wiring
 The schematic for LVS is netlist/column.spice with layout/drawn_wires.spice,
 whose wire_bitline is empty, because the drawn bitlines carry their own
 capacitance. Wiring capacitance of the extracted column (signoff extract
-signoff/column.toml column, on the layout that ``make column`` draws):
+signoff/column.toml column, 2026-12-24, on the layout that ``make column`` draws):
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +142,8 @@ Results
 -------
 
 column_rw on the extracted column at each corner of signoff/column.limits.toml,
-from the whole run ``signoff run signoff/column.toml``. The other fifteen
+from the whole run ``signoff run signoff/column.toml`` of 2026-12-24, repeated
+with the same figures in the CI run on commit a253671. The other fifteen
 columns' blocks in the bench are extracted too, and the control block comes
 from its schematic, since it has no layout.
 
@@ -193,11 +194,11 @@ from its schematic, since it has no layout.
      - 0.47
 
 DRC (the kit's KLayout deck) and LVS pass for the column and for each of its
-three blocks in the same run. The run ends SIGNOFF FAIL on one item, column_rw,
+three blocks in the same run. The run ends SIGNOFF OPEN on one item, column_rw,
 because signoff judges a row on the layout only when every cell of its bench is
-drawn, and control is not.
+drawn, and control is not. The row stands in signoff/pending.
 
 The systematic offset of the extracted sense amplifier, with no mismatch, is
 -5.4 mV at tt and 14.4 mV at ss (signoff sim signoff/column.toml sa_offset
---corner tt,ss, extracted layout), against -0.06 mV and 1.5 mV on the
-schematic.
+--corner tt,ss, 2026-12-24, extracted layout), against -0.06 mV and 1.5 mV on
+the schematic (crossing runs of the same date, doc/crossings.rst).

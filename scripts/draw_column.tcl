@@ -57,6 +57,10 @@ set block(sense_amp) {
 }
 set ports(sense_amp) {bl blb sae iso q vddp vss}
 
+# The device sizes above are those of netlist/bitcell.spice, precharge_write.spice
+# and sense_amp.spice, where each one's reason is given, and LVS holds the two
+# equal. Only the dummies are added here, each the size of the device it flanks.
+
 proc snap {value} { format %.3f [expr {round($value * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {

@@ -8,8 +8,8 @@ What was seen
    about 2,700 s (93,000 Newton iterations) and a pattern run about 1,600 s (54,000).
 
 Cost of one iteration
-   A 4-cycle copy of the access deck at tt (ngspice outside CI, one run alone on the machine,
-   rusage all) took 1,006 transient iterations in 25.7 s, of which 23.6 s (92%) was loading
+   A 4-cycle copy of the access deck at tt (ngspice outside CI, schematic, one run alone on
+   the machine, rusage all, 2026-12-24) took 1,006 transient iterations in 25.7 s, of which 23.6 s (92%) was loading
    the matrix, that is evaluating the devices, and 1.2 s factoring and solving it. The macro
    has 3,871 transistors and 13,328 equations, so one iteration costs about 25 ms, or 6 us
    per transistor. The plan assumed 4 us and 3,000 transistors. The control block alone holds
@@ -17,8 +17,8 @@ Cost of one iteration
    eight runs on eight cores, an iteration takes about 29 ms.
 
 Where the sleep bench spends its iterations
-   Three 40-cycle copies of the sleep deck at tt, all asleep (ngspice outside CI, one run
-   each, 2026-12-24):
+   Three 40-cycle copies of the sleep deck at tt, all asleep (ngspice outside CI, schematic,
+   one run each, 2026-12-24):
 
    ==============================  ==========  ==========  ===========
    Copy                            Timepoints  Iterations  Analysis (s)

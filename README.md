@@ -93,7 +93,8 @@ machine):
 | sleep, fs | 94,862 | 25,545 | 3.71 | 2550 s |
 
 `signoff run signoff/column.toml` (DRC, LVS, extraction, column_rw at five corners and the
-layout fault) took 12 minutes of wall time and 23 minutes of CPU time with two jobs. The design
+layout fault) took 12 minutes of wall time and 23 minutes of CPU time with two jobs, in its run of
+2026-12-24 before CI. The design
 note "Whole-macro run time" gives where the time of a whole-macro run goes.
 
 The whole CI run took 77 minutes (4632 s) of wall time, against the aim of 30 minutes, and the 12 whole-macro runs
