@@ -141,64 +141,69 @@ about 30 um, because a cell is 7.0 um tall instead of 1.6 um.
 Results
 -------
 
-column_rw on the extracted column at each corner of signoff/column.limits.toml,
-from the whole run ``signoff run signoff/column.toml`` of 2026-12-24, repeated
-with the same figures in the CI run on commit a253671. The other fifteen
-columns' blocks in the bench are extracted too, and the control block comes
-from its schematic, since it has no layout.
+column_rw in signoff/column.toml is the column alone (bench/column_alone.sp): the
+control block is not drawn, so kit buffers of the control's output strengths
+drive pre_n, wen, the wordline enable, sae, din and iso with the edges that the
+control gives at typical, the same edges at every corner. The wordline passes
+through the row decoder's and2_1 gate, and the other fifteen columns' extracted
+blocks load the row lines and wl0. At ss, sf and fs the control itself is slower
+than these edges, so the split and the write pulse there are smaller than in the
+macro; at ff they are larger. Figures from ``signoff sim signoff/column.toml
+column_rw`` at each corner of signoff/column.limits.toml, 2026-12-25, on the
+extracted column:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Errors
-     - Access (ns)
+     - Access from the clock (ns)
      - Split at sae (mV)
-     - Wordline to sae (ns)
      - Write spare
      - Precharge (ns)
    * - tt
      - 0
-     - 1.63
-     - 92
-     - 0.16
-     - 0.42
+     - 1.73
+     - 230
+     - 0.39
      - 0.35
    * - ss
      - 0
-     - 2.55
-     - 67
-     - 0.24
-     - 0.30
-     - 0.48
+     - 2.21
+     - 58
+     - -0.22
+     - 0.46
    * - ff
      - 0
-     - 1.21
-     - 110
-     - 0.12
-     - 0.51
+     - 1.51
+     - 395
+     - 0.56
      - 0.29
    * - sf
      - 0
-     - 2.01
-     - 69
-     - 0.18
-     - 0.31
-     - 0.35
+     - 1.90
+     - 118
+     - 0.17
+     - 0.34
    * - fs
      - 0
-     - 2.12
-     - 81
-     - 0.21
+     - 1.95
+     - 133
+     - 0.24
      - 0.45
-     - 0.47
+
+At ss the cell finishes flipping 0.12 ns after the typical write pulse ends
+(write spare -0.22, the cell's node crossing half supply after the wordline
+does), and the write still lands: the reads after it return the written value.
+In the macro the control's write pulse is longer
+at ss. The split in the macro, with the control at each corner, is in the README.
 
 DRC (the kit's KLayout deck) and LVS pass for the column and for each of its
-three blocks in the same run. The run ends SIGNOFF OPEN on one item, column_rw,
-because signoff judges a row on the layout only when every cell of its bench is
-drawn, and control is not. The row stands in signoff/pending.
+three blocks. The whole run of signoff/column.toml is in the README's results.
 
-The systematic offset of the extracted sense amplifier, with no mismatch, is
--5.4 mV at tt and 14.4 mV at ss (signoff sim signoff/column.toml sa_offset
---corner tt,ss, 2026-12-24, extracted layout), against -0.06 mV and 1.5 mV on
-the schematic (crossing runs of the same date, doc/crossings.rst).
+Before 2026-12-25 the column's bench held the control block on its schematic,
+so signoff judged the row on the schematic only; the column-alone bench
+replaced it. With the control and the shorter sense delay of then, the split was
+92 mV at tt and 67 mV at ss (signoff run signoff/column.toml, 2026-12-24); the
+sense delay has since been retuned for the drawn bitlines (design note "Sense
+delay too short for the drawn bitlines").

@@ -202,10 +202,15 @@ below saved (ngspice, schematic). Each finding keeps its row here.
    * - F8
      - The drawn column's bitlines carry 29.6 and 25.3 fF of wiring, about five times the 6 fF
        that the schematic's wire loads estimate, because a drawn cell is 7.0 um tall instead of
-       1.6 um. In column_rw on the extracted column the split at sae falls to 67 mV at ss, and
-       the extracted sense amplifier has a systematic offset of 14.4 mV at ss.
-     - serious (the schematic figures of the macro are optimistic)
-     - Open. The macro configuration keeps the schematic column until a more compact cell and
-       symmetric bitline and sense routing are drawn (doc/column.rst).
-     - column_rw in signoff/column.toml at every corner (0 errors); drawn_column (pending)
+       1.6 um. With the sense delay tuned on the schematic, the split at sae on the extracted
+       column fell to 67 mV at ss, and the extracted sense amplifier has a systematic offset of
+       14.4 mV at ss.
+     - serious (the schematic figures of the macro were optimistic)
+     - In part. The macro configuration now simulates the extracted column, and the sense delay
+       has a second delay cell, which gives a split of 204 mV at ss (design note "Sense delay too
+       short for the drawn bitlines"). The heavier bitlines raise the read and write energy, so
+       power at tt misses its limit; a more compact cell with shorter bitlines is the fix that
+       remains (signoff/pending).
+     - the macro's pattern, access and sleep rows on the extracted column; column_rw in
+       signoff/column.toml at every corner (0 errors)
 

@@ -71,11 +71,14 @@ xsettle1 settle1 clock_time vddp vss sg13g2_dlygate4sd3_1
 xsettle decoded settle1 vddp vss sg13g2_dlygate4sd1_1
 
 * sense delay
-* About 0.27 ns at ss, for the wl_en gate, a 0.2 ns wordline driver and a split
-* of 150 mV or more. The split grows by about 3 mV a ps at ss, so a slower
-* wordline driver needs this delay retuned.
+* Two delay cells and a buffer: on the drawn column, whose bitlines carry about 30 fF
+* of wiring, one delay cell left a split of 67 mV at sae at ss and -20 C against the
+* plan's 100 mV; the second cell adds about 0.18 ns at ss and gives 204 mV there for
+* 0.12 ns more access (column_rw on the extracted column, ss). The wordline ends from
+* this tap too, so a longer delay keeps it up longer.
 xsense1 sense1 decoded vddp vss sg13g2_dlygate4sd1_1
-xsense sensed sense1 vddp vss sg13g2_buf_1
+xsense2 sense2 sense1 vddp vss sg13g2_dlygate4sd1_1
+xsense sensed sense2 vddp vss sg13g2_buf_1
 
 * write pulse length
 xpulse1 pulse1 decoded vddp vss sg13g2_dlygate4sd3_1

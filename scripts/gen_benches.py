@@ -286,8 +286,12 @@ def cell_contents(lines, words):
     for word, value in enumerate(words):
         for bit in range(BITS):
             one = (value >> bit) & 1
+            # The column is simulated from its flat extracted netlist, where the
+            # cell's inner net xcell0/q is named xcell0_q. signoff renames probes
+            # that start at a block instanced in the deck, but not these, which
+            # pass through the top level that the deck includes.
             cell = f"xmacro.xcolumn{bit}.xcell{word}"
-            lines.append(f".ic v({cell}.q)={{{one}*{CLAMP_GUESS}*vdd}} v({cell}.qb)={{{1 - one}*{CLAMP_GUESS}*vdd}}")
+            lines.append(f".ic v({cell}_q)={{{one}*{CLAMP_GUESS}*vdd}} v({cell}_qb)={{{1 - one}*{CLAMP_GUESS}*vdd}}")
     lines.append("")
 
 

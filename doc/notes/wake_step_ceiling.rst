@@ -85,7 +85,18 @@ Shorter read wordline
    (0 errors, 3.6 and 3.8 iterations a timepoint), and the pattern run at ss stops at
    195.647 ns as above.
 
-Conclusion
+Extracted column
+   On 2026-12-25 the macro configuration took the extracted column, whose bitlines carry
+   about 30 fF of wiring, and the sense delay gained a second delay cell (design note "Sense
+   delay too short for the drawn bitlines"). With both, the ss pattern run goes through with
+   0 errors in 5.16 iterations a timepoint (55,487 for 10,762), and so do the other pattern,
+   access and sleep runs (signoff run signoff/kouretainram.toml on the working tree,
+   2026-12-25). Neither change was made for the solver, and nothing here shows that the
+   divergence in the regenerating latches is gone: a heavier bitline and a larger split at
+   sae make the latches start from a larger imbalance, which fits the runs finishing, but
+   that was not tested on its own.
+
+Conclusion (2026-12-24)
    The pattern row, whose ss run still stops, stays on the pending list with a reason that
    starts with "tool:". The check that stands in is the same deck that signoff writes for
    that bench and corner (build/signoff/.../spec/BENCH/CORNER/run.sp), run by ngspice with

@@ -21,52 +21,63 @@ in a ready flag.
 
 ## Results
 
-All figures below come from the schematic, except the column rows, which come from the drawn and
-extracted column. Each schematic figure comes from the CI run of
-2026-12-24 on commit 6ac8bd2 (`bash .ci/run` on a clean clone with an empty HOME, which runs
-`signoff run signoff/kouretainram.toml` whole), unless the row names another run. Rows that are
-not met are on signoff/pending with their reasons.
+Since 2026-12-25 the macro configuration simulates the drawn column from its extracted netlist
+(bitline wiring of about 30 fF each in place of the 6 fF estimate), with the row decoder, control,
+power header and sequencer on their schematics. The Source column says which. The figures come
+from the test run of 2026-12-25, `signoff run signoff/kouretainram.toml` on the working tree just
+before the commit that CI then ran, unless the row names another run. Runs are deterministic (fixed
+seeds, one thread). signoff labels every row
+"on the schematic" in its table, because the blocks other than the column are not drawn; the run
+decks hold the extracted column. Rows that are not met are on signoff/pending with their reasons.
 
-| Row | Limit | Figure | Corners | Status |
-|---|---|---|---|---|
-| pattern_typ: errors at 150 MHz | 0 bits | 0 | tt | met |
-| pattern: errors at 150 MHz | 0 bits | 0 at tt, ff, sf and fs; not measured at ss (the run stops at 195.6 ns) | all | pending (tool) |
-| pattern_200mhz | 0 bits | 0 | tt | met |
-| power | 0.6 mW | 0.535 mW | tt | met |
-| access | 4.0 ns | 2.88 ns | ss, 100 C | met |
-| vddp_droop (project) | at least 0.9936 V | 1.0068 V | ss, 100 C | met |
-| sense_split (project, recorded) | none | 260 mV | ss, 100 C | recorded |
-| split_over_offset (project goal) | at least 6 | 43.1 (260 mV over 6.03 mV) | ss split over tt sigma | met |
-| sleep_current | 300 nA | 1050 nA | ff | missed, pending |
-| retention | 0 bits | 0 at every corner | all | met |
-| wake | 40 ns | 35.5 ns | ss | met |
-| vdda_sleep_floor (project) | at least 0.5 V | 0.821 tt, 0.650 ss, 0.816 ff, 0.720 sf, 0.620 fs | all | met |
-| sleep_settled (project) | at most 10 mV/us | 77.9 tt, 38.2 ss, 8.5 ff, 63.6 sf, 9.8 fs | all | missed, pending |
-| column_typ (project) | 0 bits | 0 | tt | met; the planted fault makes it miss 4 bits |
-| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | met |
-| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | met |
-| snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | met |
-| sa_offset_sigma | at most 8 mV | 6.03 mV | tt, 200 samples | met |
-| column_rw (signoff/column.toml), extracted column | 0 bits | 0 at every corner | all | pending: control, which drives the column in the bench, has no layout |
-| column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | met; the planted layout fault fails LVS |
+| Row | Limit | Figure | Corners | Source | Status |
+|---|---|---|---|---|---|
+| pattern_typ: errors at 150 MHz | 0 bits | 0 | tt | extracted column | met |
+| pattern: errors at 150 MHz | 0 bits | 0 at every corner | all | extracted column | met |
+| pattern_200mhz | 0 bits | 0 | tt | extracted column | met |
+| power | 0.6 mW | 0.652 mW | tt | extracted column | missed, pending |
+| access | 4.0 ns | 3.58 ns | ss, 100 C | extracted column | met |
+| vddp_droop (project) | at least 0.9936 V | 1.0010 V | ss, 100 C | extracted column | met |
+| sense_split (project, recorded) | none | 292 mV | ss, 100 C | extracted column | recorded |
+| split_over_offset (project goal) | at least 6 | 50.9 (292 mV over 5.73 mV) | ss split over tt sigma | extracted column | met |
+| sleep_current | 300 nA | 1134 nA | ff | extracted column | missed, pending |
+| retention | 0 bits | 0 at every corner | all | extracted column | met |
+| wake | 40 ns | 36.1 ns | ss | extracted column | met |
+| vdda_sleep_floor (project) | at least 0.5 V | 0.745 tt, 0.616 ss, 0.799 ff, 0.659 sf, 0.609 fs | all | extracted column | met |
+| sleep_settled (project) | at most 10 mV/us | 65.1 tt, 19.6 ss, 42.9 ff, 50.3 sf, 12.0 fs | all | extracted column | missed, pending (tool) |
+| column_typ (project) | 0 bits | 0 | tt | extracted column | met; the planted fault makes it miss |
+| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | schematic bitcell | met (CI run of 2026-12-24 on commit 6ac8bd2) |
+| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | schematic bitcell | met (same run) |
+| snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | schematic bitcell | met (same run) |
+| sa_offset_sigma | at most 8 mV | 5.73 mV (mean -4.8 mV) | tt, 200 samples | extracted sense amplifier | met |
+| column_rw (signoff/column.toml) | 0 bits | 0 at every corner | all | extracted column alone | met |
+| column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
-The read wordline now falls just after sae instead of 0.7 ns later, so a read no longer pulls
-its bitline to ground. With that change the whole-macro runs finish at every corner except the
-pattern run at ss, which stops with "timestep too small" as the 16 sense latches regenerate: a
-Newton iterate diverges there and the kit's PSP model returns NaN for it. The design note
-"Whole-macro runs stopped with 'timestep too small'" gives the node, the iterate and what was
-tried, and the pending row gives the stand-in run with rshunt = 1e9 (0 errors at ss; signoff's ss deck run by ngspice outside CI, schematic, 2026-12-24).
+The bitcell's own benches (snm, write_margin) simulate its schematic in the macro configuration:
+the aged butterfly shifts one pull-up by its device name, which the extracted netlist renumbers
+(signoff/pending, bitcell_benches). The bitcell's schematic and these benches are unchanged since
+the CI run of 2026-12-24, whose margin figures the table gives. In the test run the snm bench
+still took the extracted bitcell and gave no figure for that reason, so the three margin goals
+were not judged there; the write margin on the extracted bitcell was 279.0 mV.
 
-The column rows come from `signoff run signoff/column.toml` of 2026-12-24 on the layout that
-`make column` draws, and are repeated by every CI run. The drawn column, its floorplan, its wiring
-capacitance and its column_rw figures are in doc/column.rst. The macro configuration still
-simulates the schematic column with the estimated wire loads, so access and sa_offset do not yet
-come from the extracted column (signoff/pending, drawn_column).
+What changed with the extracted column (design review row F8): the drawn bitlines are about five
+times heavier than estimated, so the sense delay gained a second delay cell (design note "Sense
+delay too short for the drawn bitlines"). The split at sae at ss and 100 C is now 292 mV (260 mV
+before on the schematic column), access 3.58 ns (2.88 ns before), and every pattern run, the one
+at ss included, runs to its end with 0 errors. Power at tt rose from 0.535 mW to 0.652 mW and
+misses its limit; the sleep current at ff rose from 1050 nA to 1134 nA. The design note "Whole-macro
+runs stopped with 'timestep too small'" says why the end of the ss stop proves nothing about its
+cause.
+
+The column's own configuration, signoff/column.toml, judges column_rw on the column alone: kit
+buffers drive its control pins with the control block's edges at typical (bench/column_alone.sp,
+doc/column.rst), because the control block is not drawn. That bench sets reltol = 1e-4 for the
+reason in the design note "Column bench stopped at an idle clock edge".
 
 Each block's shortest bench was also run once outside CI at the crossings of the supply and
 temperature ranges (slow and cold, fast and hot at 1.08 V, and each process with the other
-extreme of resistors and capacitors). No run stopped and every row judged was met; the table is in
-doc/crossings.rst.
+extreme of resistors and capacitors), on the schematic column of 2026-12-24. No run stopped and
+every row judged was met; the table is in doc/crossings.rst.
 
 CI runs every mismatch row with the 200 fixed-seed samples that the lock sets, at each corner
 of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own.
@@ -74,38 +85,31 @@ of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own
 ### Run times
 
 ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
-run logs of the CI run above (eight runs at a time on eight cores, so each run shares the
-machine):
+run logs of the test run above (eight runs at a time on eight cores, so each run shares the
+machine), with the column extracted:
 
 | Run | Iterations | Timepoints | Iterations a timepoint | Analysis time |
 |---|---|---|---|---|
-| pattern, tt | 54,364 | 11,357 | 4.79 | 1596 s |
-| pattern, ss (stops at 195.6 ns) | 40,822 | 3,780 | 10.80 | 1168 s |
-| pattern, ff | 55,174 | 11,925 | 4.63 | 1662 s |
-| pattern, sf | 56,371 | 11,359 | 4.96 | 1696 s |
-| pattern, fs | 53,940 | 10,758 | 5.01 | 1621 s |
-| pattern, tt, 200 MHz | 53,369 | 10,930 | 4.88 | 1466 s |
-| access, ss, 100 C | 11,348 | 2,226 | 5.10 | 338 s |
-| sleep, tt | 92,942 | 25,642 | 3.62 | 2685 s |
-| sleep, ss | 93,442 | 24,823 | 3.76 | 2668 s |
-| sleep, ff | 96,517 | 26,577 | 3.63 | 2763 s |
-| sleep, sf | 95,401 | 25,410 | 3.75 | 2668 s |
-| sleep, fs | 94,862 | 25,545 | 3.71 | 2550 s |
+| pattern, tt | 57,448 | 11,758 | 4.89 | 1572 s |
+| pattern, ss | 55,487 | 10,762 | 5.16 | 1532 s |
+| pattern, ff | 58,151 | 12,341 | 4.71 | 1606 s |
+| pattern, sf | 57,932 | 11,578 | 5.00 | 1601 s |
+| pattern, fs | 56,053 | 10,945 | 5.12 | 1532 s |
+| pattern, tt, 200 MHz | 54,415 | 10,854 | 5.01 | 1319 s |
+| access, ss, 100 C | 11,309 | 2,176 | 5.20 | 316 s |
+| sleep, tt | 96,146 | 26,086 | 3.69 | 2526 s |
+| sleep, ss | 93,308 | 24,703 | 3.78 | 2466 s |
+| sleep, ff | 99,991 | 27,049 | 3.70 | 2690 s |
+| sleep, sf | 96,246 | 25,500 | 3.77 | 2382 s |
+| sleep, fs | 96,876 | 25,710 | 3.77 | 2373 s |
 
-`signoff run signoff/column.toml` (DRC, LVS, extraction, column_rw at five corners and the
-layout fault) took 12 minutes of wall time and 23 minutes of CPU time with two jobs, in its run of
-2026-12-24 before CI. The design
-note "Whole-macro run time" gives where the time of a whole-macro run goes.
-
-The whole CI run took 77 minutes (4632 s) of wall time, against the aim of 30 minutes, and the 12 whole-macro runs
-alone used 382 minutes of analysis time, against about 200 for the whole sign-off run. On a machine of two cores it would not
-finish within CI's 120 minutes. This is on signoff/pending (ci_time). The plan allowed 6 minutes
-of CPU for one pattern run and 5 for one sleep run.
-
-The CI run of 2026-12-24 on commit a253671 (clean clone, empty HOME), which adds the column's
-sign-off ahead of the macro's, took 83 minutes of wall time and 463 minutes of user CPU time on
-eight cores, ending SIGNOFF OPEN for both configurations with exit 0. Every whole-macro run in it
-took the same iterations and timepoints as in the table above.
+The 12 whole-macro runs used about 370 minutes of analysis time, against about 200 for the whole
+sign-off run, and the test run of signoff/kouretainram.toml took 71 minutes of wall time on eight
+cores. On a machine of two cores CI would not finish within its 120 minutes. This is on
+signoff/pending (ci_time). The plan allowed 6 minutes of CPU for one pattern run and 5 for one
+sleep run. The design note "Whole-macro run time" gives where the time of a whole-macro run goes.
+The last whole CI run before this change (2026-12-24, commit fc7c2ca, clean clone, empty HOME)
+took 78 minutes of wall time and 432 minutes of user CPU time on eight cores.
 
 ## Blocks
 
@@ -131,6 +135,9 @@ The column is drawn in Magic from the kit's device generators by scripts/draw_co
 column` draws it into build/column, extracts it, reruns column_rw and sa_offset on it and redraws
 doc/column_layout.png with scripts/plot_column.py). Its LVS schematic is netlist/column.spice with
 layout/drawn_wires.spice, which empties the estimated bitline load. doc/column.rst describes it.
+Both configurations simulate the column from that extraction; the macro's decks address a cell's
+storage node as xcell0_q, the flat extracted name, because signoff renames inner nets only on
+paths that start at a block instanced in the deck.
 
 ## Sign-off
 
