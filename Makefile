@@ -15,10 +15,10 @@ netlist/sequencer.spice: rtl/sequencer.sv scripts/gen_sequencer.py
 bench/pattern.sp bench/access.sp bench/sleep.sp: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py
 
-typ: build
+typ: build column_layout
 	signoff sim $(CONFIG) pattern --corner tt
 
-corners: build
+corners: build column_layout
 ifeq ($(ONLY),snm)
 	signoff sim $(CONFIG) snm --corner $(CORNERS) --at vdd=1.08 --at temp=100 --samples 200
 else ifeq ($(ONLY),wm)

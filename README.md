@@ -24,9 +24,10 @@ in a ready flag.
 Since 2026-12-25 the macro configuration simulates the drawn column from its extracted netlist
 (bitline wiring of about 30 fF each in place of the 6 fF estimate), with the row decoder, control,
 power header and sequencer on their schematics. The Source column says which. The figures come
-from the test run of 2026-12-25, `signoff run signoff/kouretainram.toml` on the working tree just
-before the commit that CI then ran, unless the row names another run. Runs are deterministic (fixed
-seeds, one thread). signoff labels every row
+from the CI run of 2026-12-25 on commit af1983b (`bash .ci/run` on a clean clone with an empty
+HOME, which runs `signoff run` whole on both configurations), unless the row names another run.
+A test run of the same tree just before gave the same figures and iteration counts, except the
+margin goals (see below). signoff labels every row
 "on the schematic" in its table, because the blocks other than the column are not drawn; the run
 decks hold the extracted column. Rows that are not met are on signoff/pending with their reasons.
 
@@ -46,19 +47,18 @@ decks hold the extracted column. Rows that are not met are on signoff/pending wi
 | vdda_sleep_floor (project) | at least 0.5 V | 0.745 tt, 0.616 ss, 0.799 ff, 0.659 sf, 0.609 fs | all | extracted column | met |
 | sleep_settled (project) | at most 10 mV/us | 65.1 tt, 19.6 ss, 42.9 ff, 50.3 sf, 12.0 fs | all | extracted column | missed, pending (tool) |
 | column_typ (project) | 0 bits | 0 | tt | extracted column | met; the planted fault makes it miss |
-| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | schematic bitcell | met (CI run of 2026-12-24 on commit 6ac8bd2) |
-| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | schematic bitcell | met (same run) |
-| snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | schematic bitcell | met (same run) |
+| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | schematic bitcell | met |
+| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | schematic bitcell | met |
+| snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | schematic bitcell | met |
 | sa_offset_sigma | at most 8 mV | 5.73 mV (mean -4.8 mV) | tt, 200 samples | extracted sense amplifier | met |
 | column_rw (signoff/column.toml) | 0 bits | 0 at every corner | all | extracted column alone | met |
 | column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
 The bitcell's own benches (snm, write_margin) simulate its schematic in the macro configuration:
 the aged butterfly shifts one pull-up by its device name, which the extracted netlist renumbers
-(signoff/pending, bitcell_benches). The bitcell's schematic and these benches are unchanged since
-the CI run of 2026-12-24, whose margin figures the table gives. In the test run the snm bench
-still took the extracted bitcell and gave no figure for that reason, so the three margin goals
-were not judged there; the write margin on the extracted bitcell was 279.0 mV.
+(signoff/pending, bitcell_benches). The margin figures equal those of the CI run of 2026-12-24.
+In the test run before the netlist key was set, the snm bench took the extracted bitcell and gave
+no figure for that reason; the write margin on the extracted bitcell was 279.0 mV there.
 
 What changed with the extracted column (design review row F8): the drawn bitlines are about five
 times heavier than estimated, so the sense delay gained a second delay cell (design note "Sense
@@ -85,8 +85,9 @@ of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own
 ### Run times
 
 ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
-run logs of the test run above (eight runs at a time on eight cores, so each run shares the
-machine), with the column extracted:
+run logs of the test run of 2026-12-25 (eight runs at a time on eight cores, so each run shares
+the machine), with the column extracted. The CI run on commit af1983b took the same iterations
+and timepoints in every run:
 
 | Run | Iterations | Timepoints | Iterations a timepoint | Analysis time |
 |---|---|---|---|---|
@@ -108,8 +109,9 @@ sign-off run, and the test run of signoff/kouretainram.toml took 71 minutes of w
 cores. On a machine of two cores CI would not finish within its 120 minutes. This is on
 signoff/pending (ci_time). The plan allowed 6 minutes of CPU for one pattern run and 5 for one
 sleep run. The design note "Whole-macro run time" gives where the time of a whole-macro run goes.
-The last whole CI run before this change (2026-12-24, commit fc7c2ca, clean clone, empty HOME)
-took 78 minutes of wall time and 432 minutes of user CPU time on eight cores.
+The whole CI run on commit af1983b (clean clone, empty HOME) took 72 minutes of wall time and
+425 minutes of user CPU time on eight cores, and ended SIGNOFF PASS for signoff/column.toml and
+SIGNOFF OPEN for signoff/kouretainram.toml, with exit 0.
 
 ## Blocks
 
@@ -137,7 +139,8 @@ doc/column_layout.png with scripts/plot_column.py). Its LVS schematic is netlist
 layout/drawn_wires.spice, which empties the estimated bitline load. doc/column.rst describes it.
 Both configurations simulate the column from that extraction; the macro's decks address a cell's
 storage node as xcell0_q, the flat extracted name, because signoff renames inner nets only on
-paths that start at a block instanced in the deck.
+paths that start at a block instanced in the deck. So `signoff sim --schematic` does not run the
+whole-macro decks as generated, and `make typ` and `make corners` draw the column first.
 
 ## Sign-off
 
