@@ -3,7 +3,7 @@ Sense delay too short for the drawn bitlines
 
 What was seen
    Once the macro configuration took the extracted column, the split at sae in column_rw
-   (control on its schematic, column extracted) was 69 mV at ss and -20 C, against the
+   (control on its schematic, column extracted) was 65 mV at ss and -20 C, against the
    plan's 100 mV at every corner (signoff sim signoff/kouretainram.toml column_rw --corner
    ss, 2026-12-25, extracted column). The drawn bitlines carry about 30 fF of wiring each
    where the schematic's estimate gave 6 fF (design note "Drawn bitlines five times the
