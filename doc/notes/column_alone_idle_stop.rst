@@ -31,3 +31,11 @@ Fix
    with the reason beside it. It is the setting that the tool notes give for SG13G2's MOS,
    and it costs less than the step ceiling. The column ran to its end with 0 errors at all
    five corners (signoff sim signoff/column.toml column_rw, 2026-12-25, extracted).
+
+First edges too short
+   The first version of the bench drove the wordline gate straight from a 100 ps source
+   pulse timed to the control's wordline edges. The gate's own 0.15 ns delay and slow rise
+   cut the read wordline to 0.78 V, and the split at sae was 15 to 20 mV against 244 mV with
+   the control (signoff sim signoff/column.toml column_rw --corner tt, extracted, 2026-12-25).
+   The bench now times its source to the control's wordline enable, drives it through a
+   buf_4 and the row route as the control does, and gives 230 mV at tt.
