@@ -3,36 +3,48 @@
 xtie reset_n vddp vss sg13g2_tiehi
 
 * clock buffers
-* buf_4: 22 flop clock pins, about 60 fF
-xclock_reg clock_reg clk_gated vddp vss sg13g2_buf_4
+* buf_2: the 6 flops of ce, we and the address, about 20 fF
+xclock_reg clock_reg clk_gated vddp vss sg13g2_buf_2
 xclock_time clock_time clk_gated vddp vss sg13g2_buf_2
+* The 16 write-data flops are clocked only on an edge that takes a write, so their
+* clock pins and internal nodes stay still in reads and idle cycles (about 19 uW of
+* the 0.652 mW at tt by the Liberty energies). The kit's latch clock gate holds its
+* enable while clk is high, so a late change of loading cannot cut a clock pulse.
+* and3_1: loading is ce and we and ready, the same terms as accept and the op flop
+xloading loading ce_held we_held ready vddp vss sg13g2_and3_1
+xdata_gate clock_data_gated clk_gated loading vddp vss sg13g2_lgcp_1
+* buf_4: 16 flop clock pins, about 45 fF
+xclock_data clock_data clock_data_gated vddp vss sg13g2_buf_4
 
 * input hold delay
 * Every input passes a delay cell before its flop. The clock reaches the flops
 * about 0.55 ns after the clk pin at ss and 100 C, later than an input launched
 * 0.5 ns after the edge may change, so without it the flops take the next value.
-xhold_ce ce_held ce vddp vss sg13g2_dlygate4sd3_1
-xhold_we we_held we vddp vss sg13g2_dlygate4sd3_1
-xhold_a0 a0_held a0 vddp vss sg13g2_dlygate4sd3_1
-xhold_a1 a1_held a1 vddp vss sg13g2_dlygate4sd3_1
-xhold_a2 a2_held a2 vddp vss sg13g2_dlygate4sd3_1
-xhold_a3 a3_held a3 vddp vss sg13g2_dlygate4sd3_1
-xhold_d0 d0_held d0 vddp vss sg13g2_dlygate4sd3_1
-xhold_d1 d1_held d1 vddp vss sg13g2_dlygate4sd3_1
-xhold_d2 d2_held d2 vddp vss sg13g2_dlygate4sd3_1
-xhold_d3 d3_held d3 vddp vss sg13g2_dlygate4sd3_1
-xhold_d4 d4_held d4 vddp vss sg13g2_dlygate4sd3_1
-xhold_d5 d5_held d5 vddp vss sg13g2_dlygate4sd3_1
-xhold_d6 d6_held d6 vddp vss sg13g2_dlygate4sd3_1
-xhold_d7 d7_held d7 vddp vss sg13g2_dlygate4sd3_1
-xhold_d8 d8_held d8 vddp vss sg13g2_dlygate4sd3_1
-xhold_d9 d9_held d9 vddp vss sg13g2_dlygate4sd3_1
-xhold_d10 d10_held d10 vddp vss sg13g2_dlygate4sd3_1
-xhold_d11 d11_held d11 vddp vss sg13g2_dlygate4sd3_1
-xhold_d12 d12_held d12 vddp vss sg13g2_dlygate4sd3_1
-xhold_d13 d13_held d13 vddp vss sg13g2_dlygate4sd3_1
-xhold_d14 d14_held d14 vddp vss sg13g2_dlygate4sd3_1
-xhold_d15 d15_held d15 vddp vss sg13g2_dlygate4sd3_1
+* dlygate4sd1_1: the shortest delay cell covers that 0.05 ns with room (access
+* at ss and 100 C reads without error with it) and switches less charge than the
+* sd3 cell it replaces, about 13 uW less at tt by the Liberty energies.
+xhold_ce ce_held ce vddp vss sg13g2_dlygate4sd1_1
+xhold_we we_held we vddp vss sg13g2_dlygate4sd1_1
+xhold_a0 a0_held a0 vddp vss sg13g2_dlygate4sd1_1
+xhold_a1 a1_held a1 vddp vss sg13g2_dlygate4sd1_1
+xhold_a2 a2_held a2 vddp vss sg13g2_dlygate4sd1_1
+xhold_a3 a3_held a3 vddp vss sg13g2_dlygate4sd1_1
+xhold_d0 d0_held d0 vddp vss sg13g2_dlygate4sd1_1
+xhold_d1 d1_held d1 vddp vss sg13g2_dlygate4sd1_1
+xhold_d2 d2_held d2 vddp vss sg13g2_dlygate4sd1_1
+xhold_d3 d3_held d3 vddp vss sg13g2_dlygate4sd1_1
+xhold_d4 d4_held d4 vddp vss sg13g2_dlygate4sd1_1
+xhold_d5 d5_held d5 vddp vss sg13g2_dlygate4sd1_1
+xhold_d6 d6_held d6 vddp vss sg13g2_dlygate4sd1_1
+xhold_d7 d7_held d7 vddp vss sg13g2_dlygate4sd1_1
+xhold_d8 d8_held d8 vddp vss sg13g2_dlygate4sd1_1
+xhold_d9 d9_held d9 vddp vss sg13g2_dlygate4sd1_1
+xhold_d10 d10_held d10 vddp vss sg13g2_dlygate4sd1_1
+xhold_d11 d11_held d11 vddp vss sg13g2_dlygate4sd1_1
+xhold_d12 d12_held d12 vddp vss sg13g2_dlygate4sd1_1
+xhold_d13 d13_held d13 vddp vss sg13g2_dlygate4sd1_1
+xhold_d14 d14_held d14 vddp vss sg13g2_dlygate4sd1_1
+xhold_d15 d15_held d15 vddp vss sg13g2_dlygate4sd1_1
 
 * input registers
 * ce is accepted only where ready was already high
@@ -44,22 +56,22 @@ xreg_a0 ra0 clock_reg a0_held reset_n vddp vss sg13g2_dfrbpq_2
 xreg_a1 ra1 clock_reg a1_held reset_n vddp vss sg13g2_dfrbpq_2
 xreg_a2 ra2 clock_reg a2_held reset_n vddp vss sg13g2_dfrbpq_2
 xreg_a3 ra3 clock_reg a3_held reset_n vddp vss sg13g2_dfrbpq_2
-xreg_d0 wd0 clock_reg d0_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d1 wd1 clock_reg d1_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d2 wd2 clock_reg d2_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d3 wd3 clock_reg d3_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d4 wd4 clock_reg d4_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d5 wd5 clock_reg d5_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d6 wd6 clock_reg d6_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d7 wd7 clock_reg d7_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d8 wd8 clock_reg d8_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d9 wd9 clock_reg d9_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d10 wd10 clock_reg d10_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d11 wd11 clock_reg d11_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d12 wd12 clock_reg d12_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d13 wd13 clock_reg d13_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d14 wd14 clock_reg d14_held reset_n vddp vss sg13g2_dfrbpq_1
-xreg_d15 wd15 clock_reg d15_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d0 wd0 clock_data d0_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d1 wd1 clock_data d1_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d2 wd2 clock_data d2_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d3 wd3 clock_data d3_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d4 wd4 clock_data d4_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d5 wd5 clock_data d5_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d6 wd6 clock_data d6_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d7 wd7 clock_data d7_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d8 wd8 clock_data d8_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d9 wd9 clock_data d9_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d10 wd10 clock_data d10_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d11 wd11 clock_data d11_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d12 wd12 clock_data d12_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d13 wd13 clock_data d13_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d14 wd14 clock_data d14_held reset_n vddp vss sg13g2_dfrbpq_1
+xreg_d15 wd15 clock_data d15_held reset_n vddp vss sg13g2_dfrbpq_1
 
 * operation
 xread reading op write_n vddp vss sg13g2_and2_1
@@ -81,7 +93,10 @@ xsense2 sense2 sense1 vddp vss sg13g2_dlygate4sd1_1
 xsense sensed sense2 vddp vss sg13g2_buf_1
 
 * write pulse length
-xpulse1 pulse1 decoded vddp vss sg13g2_dlygate4sd3_1
+* and2_1: the chain starts only in a write cycle; fed from decoded alone, its three
+* cells switched on every access, reads included.
+xpulse_start pulse_start writing decoded vddp vss sg13g2_and2_1
+xpulse1 pulse1 pulse_start vddp vss sg13g2_dlygate4sd3_1
 xpulse pulsed pulse1 vddp vss sg13g2_dlygate4sd2_1
 xpulse_n pulsed_n pulsed vddp vss sg13g2_inv_1
 

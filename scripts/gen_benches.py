@@ -19,6 +19,7 @@ HIGH_FRACTION = 0.7
 LOW_FRACTION = 0.3
 NOMINAL_MHZ = 150
 SLEEP_US = 1.0
+SETTLED_EDGES = 40
 WAKE_TRIES = 7
 CLAMP_GUESS = 0.55
 
@@ -131,10 +132,10 @@ def sleep_schedule():
     schedule = Schedule()
     sleep_edges = int(round(SLEEP_US * NOMINAL_MHZ))
 
-    # settled case: the run starts asleep from the DC state with the cells set by .ic
+    # settled case: the run starts asleep from its DC state, so a short window suffices
     schedule.idle(2, rst_n=0, sleep=1)
-    schedule.idle(sleep_edges - 2, sleep=1)
-    window = (sleep_edges // 2, sleep_edges)
+    schedule.idle(SETTLED_EDGES - 2, sleep=1)
+    window = (SETTLED_EDGES // 2, SETTLED_EDGES)
     settled_wake = len(schedule.edges) + 1
     number = wake_from_sleep(schedule, checkerboard(0))
     schedule.wake_reads.append((settled_wake, number, checkerboard(0)))
@@ -276,12 +277,13 @@ def control_start(lines, stop_edges, saves):
     lines.append("let half = vsup/2")
 
 
-def cell_contents(lines, words):
+def cell_contents(lines, words, low_only=False):
     """Start every bitcell holding the given word values, near the clamp level.
 
     The runs start in reset with the headers off. Left alone, the operating point puts every
     cell at its metastable point, which no real array shows and which left the solver a
-    perfectly balanced latch in each of 256 cells as vdda came up.
+    perfectly balanced latch in each of 256 cells as vdda came up. With low_only, only the
+    node that stores a zero is held, so the high node and vdda take their own DC levels.
     """
     for word, value in enumerate(words):
         for bit in range(BITS):
@@ -291,7 +293,10 @@ def cell_contents(lines, words):
             # that start at a block instanced in the deck, but not these, which
             # pass through the top level that the deck includes.
             cell = f"xmacro.xcolumn{bit}.xcell{word}"
-            lines.append(f".ic v({cell}_q)={{{one}*{CLAMP_GUESS}*vdd}} v({cell}_qb)={{{1 - one}*{CLAMP_GUESS}*vdd}}")
+            if low_only:
+                lines.append(f".ic v({cell}_{'qb' if one else 'q'})=0")
+            else:
+                lines.append(f".ic v({cell}_q)={{{one}*{CLAMP_GUESS}*vdd}} v({cell}_qb)={{{1 - one}*{CLAMP_GUESS}*vdd}}")
     lines.append("")
 
 
@@ -366,9 +371,9 @@ def sleep_deck(path):
     lines = header("kouretainram sleep testbench", schedule)
     lines.append("* settled sleep state: the cells hold the checkerboard")
     lines.append("* A .nodeset lost the cells to their metastable point during gmin stepping, so the")
-    lines.append("* operating point holds each storage node near the clamp level with .ic and lets go")
-    lines.append("* at the start of the transient.")
-    cell_contents(lines, [checkerboard(word) for word in range(WORDS)])
+    lines.append("* operating point holds the low node of each cell at ground with .ic and lets go at")
+    lines.append("* the start of the transient. The high nodes and vdda take their DC sleep levels.")
+    cell_contents(lines, [checkerboard(word) for word in range(WORDS)], low_only=True)
     saves = ["clk", "sleep", "i(vmacro)", "xmacro.vddp", "xmacro.vdda"] + [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
     lines.append("")

@@ -7,3 +7,9 @@ sequencer's clock hold gate, the clock gate and the control block's clock buffer
 flops about 0.55 ns after the clk pin, while the bench changes every input 0.5 ns after the edge.
 The inputs are now delayed by a dlygate4sd3 cell in front of each flop, which moves the hold time
 at the pin below zero at the cost of about 0.45 ns of setup time at ss.
+
+Later the sd3 cells were changed to dlygate4sd1 cells to save power (note "Power at the typical
+corner"). With them the access bench at ss, 1.08 V and 100 C read without error (errors = 0,
+access 3.57 ns, signoff sim of the access bench on a copy of the tree with the column extracted,
+2026-12-25), so the shorter delay still covers the 0.05 ns at that corner. The pattern bench at
+every corner of the CI run checks the hold at the others (hold_errors).

@@ -48,3 +48,17 @@ Fix tried
    about 1 mV on the bitlines, so the start changes nothing in the circuit but the array
    rail. Taking it would have lost the retention row at ss and sf, so the bench keeps the
    old start until that stop is solved, and the row stays pending.
+
+Resolution
+   The stops at ss and sf came from the schematic column. On the extracted column the same
+   start runs through: the sleep deck that signoff wrote at commit 3f4ae23 with every .ic of
+   a high node removed gave 0 errors at ss and sf, wake 36.09 and 35.36 ns and a drift of
+   0 mV/us, in 93,262 and 96,376 iterations (reruns in ngspice outside CI for the design
+   review, extracted column). The bench now takes that start
+   (cell_contents with low_only in scripts/gen_benches.py). Since the case starts at its DC
+   sleep state, its 150 settling cycles shrank to 40 (SETTLED_EDGES), with the window over
+   cycles 20 to 40; the written case keeps its 1 us of sleep. The whole sleep bench at tt
+   with this start (signoff sim, extracted column, 2026-12-25) met every row: drift
+   0 mV/us, vdda 0.908 V, sleep current 104 nA, wake 34.84 ns, 0 errors, in 79,709
+   iterations for 20,244 timepoints against 96,146 before. The CI run judges the other
+   corners.

@@ -38,11 +38,12 @@ Levers
    - A 1 ns step ceiling saves about 16% of the iterations in sleep and a few percent of a
      pattern run. The 0.25 ns ceiling was set for a power-up stop at ff and sf in an older
      deck, and a larger one was not run at every corner, so it is unchanged.
-   - A settled case that starts at its DC sleep state (tried in the note "Settled sleep
-     window still drifting") would not need its 150 cycles of sleep for settling. Cutting
-     them to 40 would save about 20% of each sleep run. That start is not taken yet, and the
-     cut shortens a bench, so both are left for the design review.
+   - A settled case that starts at its DC sleep state (note "Settled sleep window still
+     drifting") does not need its 150 cycles of sleep for settling. That start is now taken
+     and the case sleeps 40 cycles; the written case keeps its 1 us. The sleep bench at tt
+     took 79,709 iterations for 20,244 timepoints against 96,146 for 26,086 before (signoff
+     sim, extracted column, 2026-12-25), 17% fewer.
    - Accuracy (reltol, trtol, tolerances) and the patterns stay as they are.
 
-   None of these brings the whole run near 200 CPU minutes. The evaluation of every
+   These do not bring the whole run near 200 CPU minutes. The evaluation of every
    transistor in every iteration bounds it, so the item ci_time stays open.
