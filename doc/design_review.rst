@@ -145,7 +145,12 @@ below saved (ngspice, schematic). Each finding keeps its row here.
        deck with rshunt = 1e9 stands in. See the note "Whole-macro runs stopped with
        'timestep too small'".
      - pattern_typ and power at tt; the sleep rows at every corner; pattern at ss (pending,
-       with the stand-in figures)
+       with the stand-in figures). Since the gated data clock, the sleep run at sf stops at
+       the main header's turn-off (542.153 ns, CI run of 2026-12-25 on commit 85fb30d): the
+       update blows up first at the sequencer's clock-gate output and at the inner node of
+       a keeper stack in that kit cell, so retention, vdda_sleep_floor and sleep_settled
+       are pending at sf with a reason that starts with "tool:" (section "Sleep run at sf:
+       the stop at header turn-off" of that note)
    * - F2
      - The ss pattern run takes 10.7 Newton iterations a timepoint (5.1 at ss and 100 C).
        The extra iterations fall in the reads at -20 C, where channel charge drives the inner
@@ -183,11 +188,15 @@ below saved (ngspice, schematic). Each finding keeps its row here.
    * - F6
      - The settled sleep window still drifts at tt and sf (78 and 64 mV/us).
      - moderate
-     - Fixed. The settled case holds only the low node of each cell in the operating point,
-       so vdda starts at its settled level; the stops at ss and sf seen with this start were on
-       the schematic column, and on the extracted column it runs through. The case settles in
-       40 cycles instead of 150. See the note "Settled sleep window still drifting".
-     - sleep_settled row at every corner (sleep bench, extracted column)
+     - Fixed at tt, ss, ff and fs. The settled case holds only the low node of each cell in
+       the operating point, so vdda starts at its settled level; the stops at ss and sf seen
+       with this start were on the schematic column, and on the extracted column the settled
+       case runs through. The case settles in 40 cycles instead of 150. See the note "Settled
+       sleep window still drifting". At sf the settled case read back with a drift of 0 mV/us
+       in the CI run of 2026-12-25 on commit 85fb30d, but the run stopped later, at the
+       written case's header turn-off (F1), so its figures are void and the row is pending
+       there with a reason that starts with "tool:".
+     - sleep_settled row at every corner (sleep bench, extracted column); pending at sf
    * - F7
      - At ss and -20 C the node between the two off PMOS of the sequencer's nor3 (x7, soft_n)
        sits at 1.256 V, 0.18 V above vdd, with no DC path.

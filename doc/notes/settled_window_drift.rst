@@ -62,3 +62,9 @@ Resolution
    0 mV/us, vdda 0.908 V, sleep current 104 nA, wake 34.84 ns, 0 errors, in 79,709
    iterations for 20,244 timepoints against 96,146 before. The CI run judges the other
    corners.
+
+   In the CI run of 2026-12-25 on commit 85fb30d the sleep runs at tt, ss, ff and fs met
+   sleep_settled. At sf the settled case read back with 0 errors and a drift of 0 mV/us, but
+   the run stopped afterwards, at the written case's header turn-off, so ngspice voided its
+   figures; the design note "Whole-macro runs stopped with 'timestep too small'" (section
+   "Sleep run at sf: the stop at header turn-off") has the cause and the attempts.

@@ -112,3 +112,89 @@ Fixes kept from earlier runs
      through.
    - A 0.25 ns step ceiling. With it the ff pattern run went through.
 
+
+Sleep run at sf: the stop at header turn-off (2026-12-25)
+   What failed. In the CI run of 2026-12-25 on commit 85fb30d (clean clone, extracted
+   column) the sleep run at sf (1.08 V, -20 C) stopped with "Timestep too small; time =
+   5.42153e-07, timestep = 3.125e-22: trouble with node vdd" after 78,154 transient
+   iterations for 8,181 timepoints. ngspice's error voids the run, so retention,
+   vdda_sleep_floor and sleep_settled have no figure at sf. The settled case had run and
+   read back first (0 errors, wake 35.35 ns, vdda 0.843 V, drift 0 mV/us). The same deck
+   run by ngspice outside CI stops at the same time after the same iterations.
+
+   Where. Read back from a copy that saves the control and sequencer outputs: the stop is
+   2.15 ns after clk edge 81, the second edge after the write that takes sleep. iso rose at
+   edge 80, main_n has just risen (main header off) and soft_n is rising through about
+   0.64 V (soft header turning off); vddp is still at 1.076 V, no wordline, sae or pre_n
+   moves, and the sense nodes sit at 1.09 V. It is not a read.
+
+   The iterate. A compile of the kit's PSP source with one added line that prints every
+   device whose terminal differences pass 10 V (OpenVAF on this machine, diagnosis only)
+   stops at the same 542.153 ns after the same 78,154 iterations, so the print does not
+   change the trajectory. No device passes 10 V in the transient before that point. The
+   first failing attempt is the step to 542.403 ns (the 0.25 ns ceiling), and its first
+   iterate beyond 10 V holds 40 devices, all on one net and its fan-out: clk_gated, the
+   sequencer's clock-gate output, at about 4.2 V (the gate of the control's clock buffers
+   and of its data clock gate), the inner node between the two PMOS of the keeper stack
+   inside the sequencer's clock gate (kit cell sg13g2_lgcp_1, net6 between P5 and P6) about
+   18.9 V above vdd, so its drain junction to the well is forward-biased by 18.9 V, and
+   inner nodes of the sequencer's three state flops and of the control's clock buffers at
+   12 to 14 V. The later iterates reach thousands of devices. This is the pattern of F1: an
+   update that blows up at nodes with no DC path (the inner node of an off pull-up stack,
+   which the design review's row F7 saw 0.18 V above vdd at ss and -20 C), where the
+   compiled model linearises a junction's exponential with nothing to limit the step.
+
+   Why no smaller step recovers. Every retry, down to 3.1e-22 s, fails as well. At such a
+   step the capacitors alone would hold every node at its last accepted value, so a retry
+   that started there would converge. The copy prints nothing for any retry: no device
+   passes 10 V at any time after 542.403 ns, although the retries fail. A terminal voltage
+   of NaN gives that, since every comparison with NaN is false, and a retry that started
+   from a NaN iterate would fail at every step. ngspice's OSDI load routine evaluates a compiled
+   device at the previous Newton iterate and has no counterpart of the predictor mode that
+   restarts the built-in devices from their accepted state after a rejected step (read in
+   ngspice's public source, the OSDI load routine and the Newton iteration). That fits a
+   retry that starts from the diverged iterate, but it was not tested here, since that
+   would need a rebuilt ngspice.
+
+   What was tried, each on a copy of that deck run by ngspice outside CI, one run each:
+
+   ================================================  ===============================================
+   Copy                                              Outcome
+   ================================================  ===============================================
+   rshunt = 1e9 (1 nS from every node)               stopped at 542.154 ns after 77,946 iterations
+   settled case of 150 cycles in place of 40         stopped at 1.27549 us, the same event 110
+   (signoff sim, new control)                        cycles later, after 112,244 iterations
+   control of commit 3f4ae23 (before the gated       ran to its end: 0 errors, wake 35.36 ns, vdda
+   data clock), everything else unchanged            0.843 V, drift 0 mV/us, sleep -8.47 nA, 79,343
+                                                     iterations for 19,777 timepoints
+   trapezoidal integration in place of gear          ran to its end: 0 errors, wake 35.52 ns, vdda
+                                                     0.843 V, drift 0 mV/us, sleep 23.6 nA, 69,417
+                                                     iterations for 15,212 timepoints
+   step ceiling 0.1 ns in place of 0.25 ns (gear)    ran to its end: 0 errors, wake 35.36 ns, vdda
+                                                     0.843 V, drift 0 mV/us, sleep -11.6 nA, 91,664
+                                                     iterations for 26,255 timepoints, 3,067 s
+   reltol = 1e-4 in place of 1e-3                    ended after 74 minutes without a result, to free
+                                                     the machine for CI; where it had got to was
+                                                     not read
+   ================================================  ===============================================
+
+   Conclusion. The stop depends on the trajectory: the control of commit 3f4ae23 differs only
+   in the clock of the data flops, which the sequencer's clock-gate output also drives, and
+   runs through, and so does the same deck with trapezoidal integration or with a 0.1 ns
+   step ceiling. The gated data clock is kept, because it is a power improvement (design
+   note "Power at the typical corner") and the stop is the solver's. The rows retention,
+   vdda_sleep_floor and sleep_settled stay pending at sf with a reason that starts with
+   "tool:". Their stand-in is the same deck with a 0.1 ns step ceiling, the setting that
+   finished with gear integration as in CI, with its figures in the pending list. The sleep
+   current over the settled window moves with the setting (-8.5 nA with the deck as in CI,
+   -11.6 nA with the 0.1 ns ceiling, 23.6 nA with trapezoidal integration), a few tens of
+   nanoamperes at a corner whose row does not judge it.
+
+   Neither setting is taken for every whole-macro bench yet. Each finished in one run at one
+   corner, and a bench setting applies at every corner and in every whole-macro bench, which
+   was not run in this session. Trapezoidal integration stopped the pattern runs on the
+   schematic column at ss (455 ns) and at tt and 200 MHz (287 ns), as listed above. The
+   0.1 ns ceiling costs 16% more iterations in this sleep run than the control of commit
+   3f4ae23 took with 0.25 ns (91,664 against 79,343), while CI already needs more CPU time
+   than it has (signoff/pending, ci_time). The 0.1 ns ceiling on every whole-macro run at
+   every corner is the next attempt.
