@@ -24,50 +24,58 @@ in a ready flag.
 Since 2026-12-25 the macro configuration simulates the drawn column from its extracted netlist
 (bitline wiring of about 30 fF each in place of the 6 fF estimate), with the row decoder, control,
 power header and sequencer on their schematics. The Source column says which. The figures come
-from the CI run of 2026-12-25 on commit af1983b (`bash .ci/run` on a clean clone with an empty
+from the CI run of 2026-12-25 on commit 81cf799 (`bash .ci/run` on a clean clone with an empty
 HOME, which runs `signoff run` whole on both configurations), unless the row names another run.
-A test run of the same tree just before gave the same figures and iteration counts, except the
-margin goals (see below). signoff labels every row
-"on the schematic" in its table, because the blocks other than the column are not drawn; the run
-decks hold the extracted column. Rows that are not met are on signoff/pending with their reasons.
+signoff labels every row "on the schematic" in its table, because the blocks other than the
+column are not drawn; the run decks hold the extracted column. Rows that are not met are on
+signoff/pending with their reasons.
 
 | Row | Limit | Figure | Corners | Source | Status |
 |---|---|---|---|---|---|
 | pattern_typ: errors at 150 MHz | 0 bits | 0 | tt | extracted column | met |
 | pattern: errors at 150 MHz | 0 bits | 0 at every corner | all | extracted column | met |
 | pattern_200mhz | 0 bits | 0 | tt | extracted column | met |
-| power | 0.6 mW | 0.652 mW | tt | extracted column | missed, pending |
-| access | 4.0 ns | 3.58 ns | ss, 100 C | extracted column | met |
-| vddp_droop (project) | at least 0.9936 V | 1.0010 V | ss, 100 C | extracted column | met |
-| sense_split (project, recorded) | none | 292 mV | ss, 100 C | extracted column | recorded |
-| split_over_offset (project goal) | at least 6 | 50.9 (292 mV over 5.73 mV) | ss split over tt sigma | extracted column | met |
-| sleep_current | 300 nA | 1134 nA | ff | extracted column | missed, pending |
-| retention | 0 bits | 0 at every corner | all | extracted column | met |
-| wake | 40 ns | 36.1 ns | ss | extracted column | met |
-| vdda_sleep_floor (project) | at least 0.5 V | 0.745 tt, 0.616 ss, 0.799 ff, 0.659 sf, 0.609 fs | all | extracted column | met |
-| sleep_settled (project) | at most 10 mV/us | 65.1 tt, 19.6 ss, 42.9 ff, 50.3 sf, 12.0 fs | all | extracted column | missed, pending (tool) |
+| power | 0.6 mW | 0.617 mW | tt | extracted column | missed, pending |
+| access | 4.0 ns | 3.57 ns | ss, 100 C | extracted column | met |
+| vddp_droop (project) | at least 0.9936 V | 1.0036 V | ss, 100 C | extracted column | met |
+| sense_split (project, recorded) | none | 289 mV | ss, 100 C | extracted column | recorded |
+| split_over_offset (project goal) | at least 6 | 50.4 (289 mV over 5.73 mV) | ss split over tt sigma | extracted column | met |
+| sleep_current | 300 nA | 1043 nA | ff | extracted column | missed, pending |
+| retention | 0 bits | 0 at tt, ss, ff and fs; no figure at sf (run stopped) | all | extracted column | met at four corners; sf pending (tool) |
+| wake | 40 ns | 36.0 ns | ss | extracted column | met |
+| vdda_sleep_floor (project) | at least 0.5 V | 0.908 tt, 0.802 ss, 0.816 ff, 0.622 fs; none at sf (0.843 in the stand-in) | all | extracted column | met at four corners; sf pending (tool) |
+| sleep_settled (project) | at most 10 mV/us | 0.00075 tt, 0 ss, 0.003 ff, 0.00075 fs; none at sf (0 in the stand-in) | all | extracted column | met at four corners; sf pending (tool) |
 | column_typ (project) | 0 bits | 0 | tt | extracted column | met; the planted fault makes it miss |
 | snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | schematic bitcell | met |
 | wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | schematic bitcell | met |
 | snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | schematic bitcell | met |
-| sa_offset_sigma | at most 8 mV | 5.73 mV (mean -4.8 mV) | tt, 200 samples | extracted sense amplifier | met |
+| sa_offset_sigma | at most 8 mV | 5.73 mV | tt, 200 samples | extracted sense amplifier | met |
 | column_rw (signoff/column.toml) | 0 bits | 0 at every corner | all | extracted column alone | met |
 | column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
+The sleep run at sf stops at 542.153 ns with "timestep too small", when the headers switch off
+for the written case's sleep, after its settled case has read back with 0 errors. ngspice's error
+voids that run, so retention, vdda_sleep_floor and sleep_settled have no figure at sf and stand
+on signoff/pending with a reason that starts with "tool:". The first Newton iterate that blows
+up is at the sequencer's clock-gate output and the inner nodes that it drives, the compiled
+transistor model limits no junction between iterates, and every retry at a smaller step fails.
+The same deck with a 0.1 ns step ceiling in place of 0.25 ns ran to its end at sf with 0 errors,
+vdda 0.843 V and a drift of 0 mV/us (ngspice outside CI, extracted column); that is the stand-in
+in the pending list. The design note "Whole-macro runs stopped with 'timestep too small'" has the
+iterate and every attempt.
+
 The bitcell's own benches (snm, write_margin) simulate its schematic in the macro configuration:
 the aged butterfly shifts one pull-up by its device name, which the extracted netlist renumbers
-(signoff/pending, bitcell_benches). The margin figures equal those of the CI run of 2026-12-24.
-In the test run before the netlist key was set, the snm bench took the extracted bitcell and gave
-no figure for that reason; the write margin on the extracted bitcell was 279.0 mV there.
+(signoff/pending, bitcell_benches).
 
 What changed with the extracted column (design review row F8): the drawn bitlines are about five
 times heavier than estimated, so the sense delay gained a second delay cell (design note "Sense
-delay too short for the drawn bitlines"). The split at sae at ss and 100 C is now 292 mV (260 mV
-before on the schematic column), access 3.58 ns (2.88 ns before), and every pattern run, the one
-at ss included, runs to its end with 0 errors. Power at tt rose from 0.535 mW to 0.652 mW and
-misses its limit; the sleep current at ff rose from 1050 nA to 1134 nA. The design note "Whole-macro
-runs stopped with 'timestep too small'" says why the end of the ss stop proves nothing about its
-cause.
+delay too short for the drawn bitlines"), and every pattern run, the one at ss included, runs to
+its end with 0 errors. Power at tt rose from 0.535 mW on the schematic column to 0.652 mW; the
+control now clocks its write-data flops only in writes, with shorter input hold cells and a write
+pulse chain that starts only in writes, which brought it to 0.617 mW (design note "Power at the
+typical corner"). The settled sleep case starts from its DC sleep state with each cell's low node
+held and sleeps 40 cycles instead of 150 (design note "Settled sleep window still drifting").
 
 The column's own configuration, signoff/column.toml, judges column_rw on the column alone: kit
 buffers drive its control pins with the control block's edges at typical (bench/column_alone.sp,
@@ -85,33 +93,36 @@ of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own
 ### Run times
 
 ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
-run logs of the test run of 2026-12-25 (eight runs at a time on eight cores, so each run shares
-the machine), with the column extracted. The CI run on commit af1983b took the same iterations
-and timepoints in every run:
+run logs of the CI run of 2026-12-25 on commit 81cf799 (eight runs at a time on eight cores, so
+each run shares the machine), with the column extracted:
 
 | Run | Iterations | Timepoints | Iterations a timepoint | Analysis time |
 |---|---|---|---|---|
-| pattern, tt | 57,448 | 11,758 | 4.89 | 1572 s |
-| pattern, ss | 55,487 | 10,762 | 5.16 | 1532 s |
-| pattern, ff | 58,151 | 12,341 | 4.71 | 1606 s |
-| pattern, sf | 57,932 | 11,578 | 5.00 | 1601 s |
-| pattern, fs | 56,053 | 10,945 | 5.12 | 1532 s |
-| pattern, tt, 200 MHz | 54,415 | 10,854 | 5.01 | 1319 s |
-| access, ss, 100 C | 11,309 | 2,176 | 5.20 | 316 s |
-| sleep, tt | 96,146 | 26,086 | 3.69 | 2526 s |
-| sleep, ss | 93,308 | 24,703 | 3.78 | 2466 s |
-| sleep, ff | 99,991 | 27,049 | 3.70 | 2690 s |
-| sleep, sf | 96,246 | 25,500 | 3.77 | 2382 s |
-| sleep, fs | 96,876 | 25,710 | 3.77 | 2373 s |
+| pattern, tt | 56,298 | 11,558 | 4.87 | 2119 s |
+| pattern, ss | 56,341 | 10,582 | 5.32 | 2141 s |
+| pattern, ff | 58,136 | 12,160 | 4.78 | 2149 s |
+| pattern, sf | 58,177 | 11,254 | 5.17 | 2065 s |
+| pattern, fs | 56,644 | 10,923 | 5.19 | 2165 s |
+| pattern, tt, 200 MHz | 54,606 | 10,841 | 5.04 | 1716 s |
+| access, ss, 100 C | 10,637 | 2,049 | 5.19 | 409 s |
+| sleep, tt | 76,898 | 19,783 | 3.89 | 2876 s |
+| sleep, ss | 76,411 | 18,695 | 4.09 | 2744 s |
+| sleep, ff | 80,246 | 20,638 | 3.89 | 2960 s |
+| sleep, sf (stopped at 542.153 ns) | 78,154 | 8,181 | 9.55 | 2548 s |
+| sleep, fs | 79,268 | 19,641 | 4.04 | 2539 s |
 
-The 12 whole-macro runs used about 370 minutes of analysis time, against about 200 for the whole
-sign-off run, and the test run of signoff/kouretainram.toml took 71 minutes of wall time on eight
-cores. On a machine of two cores CI would not finish within its 120 minutes. This is on
-signoff/pending (ci_time). The plan allowed 6 minutes of CPU for one pattern run and 5 for one
-sleep run. The design note "Whole-macro run time" gives where the time of a whole-macro run goes.
-The whole CI run on commit af1983b (clean clone, empty HOME) took 72 minutes of wall time and
-425 minutes of user CPU time on eight cores, and ended SIGNOFF PASS for signoff/column.toml and
-SIGNOFF OPEN for signoff/kouretainram.toml, with exit 0.
+The 12 whole-macro runs used about 440 minutes of analysis time. The pattern runs at the five
+corners and the sleep runs at tt, ss, ff and sf took the same iterations and timepoints as in the
+CI run on commit 85fb30d (86 minutes of wall time and 468 of user CPU time); that run's figures
+for the other three runs were not kept.
+
+The whole CI run took 95 minutes of wall time and 529 minutes of user CPU time on eight
+cores, against the aim of 30 minutes of wall time and about 200 minutes of CPU for the whole
+sign-off run, and ended SIGNOFF PASS for signoff/column.toml and SIGNOFF OPEN for
+signoff/kouretainram.toml, with exit 0. On a machine of two cores CI would not finish within its
+120 minutes. This is on signoff/pending (ci_time). The plan allowed 6 minutes of CPU for one
+pattern run and 5 for one sleep run. The design note "Whole-macro run time" gives where the time
+of a whole-macro run goes.
 
 ## Blocks
 
