@@ -156,7 +156,8 @@ Sleep run at sf: the stop at header turn-off (2026-12-25)
    retry that starts from the diverged iterate, but it was not tested here, since that
    would need a rebuilt ngspice.
 
-   What was tried, each on a copy of that deck run by ngspice outside CI, one run each:
+   What was tried, each on a copy of that deck (extracted column) run by ngspice outside CI,
+   one run each, 2026-12-25:
 
    ================================================  ===============================================
    Copy                                              Outcome

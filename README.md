@@ -60,7 +60,7 @@ on signoff/pending with a reason that starts with "tool:". The first Newton iter
 up is at the sequencer's clock-gate output and the inner nodes that it drives, the compiled
 transistor model limits no junction between iterates, and every retry at a smaller step fails.
 The same deck with a 0.1 ns step ceiling in place of 0.25 ns ran to its end at sf with 0 errors,
-vdda 0.843 V and a drift of 0 mV/us (ngspice outside CI, extracted column); that is the stand-in
+vdda 0.843 V and a drift of 0 mV/us (ngspice outside CI, extracted column, 2026-12-25); that is the stand-in
 in the pending list. The design note "Whole-macro runs stopped with 'timestep too small'" has the
 iterate and every attempt.
 
@@ -71,7 +71,8 @@ the aged butterfly shifts one pull-up by its device name, which the extracted ne
 What changed with the extracted column (design review row F8): the drawn bitlines are about five
 times heavier than estimated, so the sense delay gained a second delay cell (design note "Sense
 delay too short for the drawn bitlines"), and every pattern run, the one at ss included, runs to
-its end with 0 errors. Power at tt rose from 0.535 mW on the schematic column to 0.652 mW; the
+its end with 0 errors. Power at tt rose from 0.535 mW on the schematic column (CI run of 2026-12-24 on commit 6ac8bd2)
+to 0.652 mW on the extracted column (CI run of 2026-12-25 on commit af1983b); the
 control now clocks its write-data flops only in writes, with shorter input hold cells and a write
 pulse chain that starts only in writes, which brought it to 0.617 mW (design note "Power at the
 typical corner"). The settled sleep case starts from its DC sleep state with each cell's low node
