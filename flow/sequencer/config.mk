@@ -1,0 +1,28 @@
+export DESIGN_NAME = sequencer
+export PLATFORM = ihp-sg13g2
+
+SEQUENCER_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+export VERILOG_FILES = $(SEQUENCER_DIR)/../../rtl/sequencer.sv
+export SDC_FILE = $(SEQUENCER_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The stock power grid fits its TopMetal stripes only in a core of about
+# 54 um or more each way, so the die is far larger than the cells need.
+export DIE_AREA = 0 0 100 100
+export CORE_AREA = 17.5 17.5 82.5 82.5
+
+# repair at both corners, with room for the final extraction
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# Liberty's fanout limit of 8 binds the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# tracks on the cells' grid
+export MAKE_TRACKS = $(SEQUENCER_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(SEQUENCER_DIR)/fastroute.tcl
+
+# Fill is placed after detailed routing, so decap cells, which carry Metal1
+# inside the row, are left out.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

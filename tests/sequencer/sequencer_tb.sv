@@ -1,0 +1,346 @@
+`timescale 1ns/1ps
+
+module sequencer_tb #(
+    parameter int SOFT_CYCLES = 2,
+    parameter int MAIN_CYCLES = 1
+);
+
+    localparam real PERIOD_NS = 10.0;
+    localparam int  WAKE_EDGES = SOFT_CYCLES + MAIN_CYCLES + 1;
+
+    logic        clk = 1'b0;
+    logic        ce = 1'b0;
+    logic        we = 1'b0;
+    logic [3:0]  addr = '0;
+    logic [15:0] din = '0;
+    logic        sleep = 1'b0;
+    logic        rst_n;
+    logic        ready;
+    logic [15:0] dout;
+
+    kouretainram_model #(
+        .SOFT_CYCLES(SOFT_CYCLES),
+        .MAIN_CYCLES(MAIN_CYCLES)
+    ) dut (
+        .clk  (clk),
+        .ce   (ce),
+        .we   (we),
+        .addr (addr),
+        .din  (din),
+        .dout (dout),
+        .sleep(sleep),
+        .rst_n(rst_n),
+        .ready(ready)
+    );
+
+    wire soft_n = dut.u_sequencer.soft_n;
+    wire main_n = dut.u_sequencer.main_n;
+    wire iso = dut.u_sequencer.iso;
+    wire clk_gated = dut.u_sequencer.clk_gated;
+    wire clk_held = dut.u_sequencer.clk_held;
+
+    always begin
+        #(PERIOD_NS / 2.0) clk = 1'b1;
+        #(PERIOD_NS / 2.0) clk = 1'b0;
+    end
+
+    // failure log
+    int    cycle = 0;
+    int    failures = 0;
+    string case_name = "power-up reset";
+
+    task automatic fail(input string what);
+        failures++;
+        $display("failed: %s, cycle %0d: %s", case_name, cycle, what);
+    endtask
+
+    task automatic compare(input string name, input logic actual, input logic expected);
+        if (actual !== expected) fail($sformatf("%s is %b, expected %b", name, actual, expected));
+    endtask
+
+    // expected macro
+    // Every edge that passes the clock gate moves one step, and only asleep
+    // and run wait on sleep.
+    typedef enum int {ASLEEP, SOFT, MAIN, RUN, DRAIN, ISOLATE} phase_t;
+
+    phase_t      phase = ASLEEP;
+    int          steps = 0;
+    logic        gated_expected = 1'b0;
+    logic [15:0] memory [0:15];
+    logic [15:0] word = '0;
+    logic        misused = 1'b0;
+
+    function automatic logic [3:0] outputs_of(input phase_t state);
+        case (state)
+            ASLEEP:  return 4'b1110;
+            SOFT:    return 4'b0110;
+            MAIN:    return 4'b0010;
+            RUN:     return 4'b0001;
+            DRAIN:   return 4'b0000;
+            default: return 4'b0010;
+        endcase
+    endfunction
+
+    always @(posedge clk) begin
+        logic [3:0] levels;
+
+        cycle++;
+
+        if (rst_n === 1'b1 && ce === 1'b1) begin
+            if (phase != RUN) begin
+                misused = 1'b1;
+            end else if (we === 1'b1) begin
+                memory[addr] = din;
+            end else begin
+                word = memory[addr];
+                misused = 1'b0;
+            end
+        end
+
+        gated_expected = rst_n === 1'b1 && !(phase == ASLEEP && sleep === 1'b1);
+        if (gated_expected) begin
+            case (phase)
+                ASLEEP: begin
+                    phase = SOFT;
+                    steps = 1;
+                end
+                SOFT: begin
+                    if (steps < SOFT_CYCLES) begin
+                        steps++;
+                    end else begin
+                        phase = MAIN;
+                        steps = 1;
+                    end
+                end
+                MAIN: begin
+                    if (steps < MAIN_CYCLES) steps++;
+                    else phase = RUN;
+                end
+                RUN: if (sleep === 1'b1) phase = DRAIN;
+                DRAIN: phase = ISOLATE;
+                ISOLATE: phase = ASLEEP;
+            endcase
+        end
+
+        levels = outputs_of(phase);
+        if (levels[1]) word = '0;
+    end
+
+    always @(negedge rst_n) begin
+        phase = ASLEEP;
+        word = '0;
+        misused = 1'b0;
+    end
+
+    // checks in each cycle
+    int gated_edges = 0;
+
+    always @(posedge clk_gated) gated_edges++;
+
+    always @(posedge clk) begin
+        logic [3:0] expected;
+
+        #4.5;
+        expected = outputs_of(phase);
+        compare("soft_n", soft_n, expected[3]);
+        compare("main_n", main_n, expected[2]);
+        compare("iso", iso, expected[1]);
+        compare("ready", ready, expected[0]);
+        compare("clk_gated with clk high", clk_gated, gated_expected);
+        compare("clk_held with clk high", clk_held, gated_expected);
+
+        #4.0;
+        compare("clk_gated with clk low", clk_gated, 1'b0);
+
+        #1.0;
+        if (gated_edges != gated_expected) fail($sformatf("%0d clk_gated edges, expected %0d", gated_edges, gated_expected));
+        gated_edges = 0;
+        if (misused && dout !== 16'hxxxx) begin
+            fail($sformatf("dout is %h after misuse, expected all X", dout));
+        end else if (!misused && dout !== word) begin
+            fail($sformatf("dout is %h, expected %h", dout, word));
+        end
+    end
+
+    // stimulus, launched 1 ns after each edge
+    task automatic operate(input logic enable, input logic write, input logic [3:0] target, input logic [15:0] data);
+        ce = enable;
+        we = write;
+        addr = target;
+        din = data;
+        @(posedge clk);
+        #1;
+    endtask
+
+    task automatic idle(input int count);
+        repeat (count) operate(1'b0, 1'b0, addr, din);
+    endtask
+
+    task automatic write_word(input logic [3:0] target, input logic [15:0] data);
+        operate(1'b1, 1'b1, target, data);
+    endtask
+
+    task automatic read_word(input logic [3:0] target);
+        operate(1'b1, 1'b0, target, din);
+    endtask
+
+    task automatic enter_sleep();
+        sleep = 1'b1;
+        idle(3);
+    endtask
+
+    task automatic wake();
+        sleep = 1'b0;
+        idle(WAKE_EDGES);
+    endtask
+
+    // Asserts rst_n in one phase of clk and releases it in the other, then
+    // waits out the wake that follows with sleep low.
+    task automatic pulse_reset(input bit in_low_phase);
+        #(in_low_phase ? 6.0 : 2.0);
+        rst_n = 1'b0;
+        sleep = 1'b0;
+        repeat (2) @(posedge clk);
+        #(in_low_phase ? 1.0 : 7.0);
+        rst_n = 1'b1;
+        @(posedge clk);
+        #1;
+        idle(WAKE_EDGES - 1);
+    endtask
+
+    initial begin
+        rst_n <= 1'b0;
+        @(posedge clk);
+        #1;
+
+        idle(2);
+        rst_n = 1'b1;
+        case_name = "wake from reset";
+        idle(WAKE_EDGES);
+
+        case_name = "checkerboard";
+        for (int target = 0; target < 16; target++) write_word(4'(target), target % 2 == 0 ? 16'hAAAA : 16'h5555);
+        for (int target = 0; target < 16; target++) read_word(4'(target));
+        case_name = "inverse checkerboard";
+        for (int target = 0; target < 16; target++) write_word(4'(target), target % 2 == 0 ? 16'h5555 : 16'hAAAA);
+        for (int target = 0; target < 16; target++) read_word(4'(target));
+
+        case_name = "write and read";
+        write_word(4'd0, 16'h1234);
+        write_word(4'd1, 16'hABCD);
+        write_word(4'd2, 16'h0F0F);
+        write_word(4'd3, 16'hF0F0);
+        read_word(4'd2);
+        write_word(4'd4, 16'hFFFF);
+        idle(1);
+        read_word(4'd0);
+        read_word(4'd4);
+
+        case_name = "read at the sleep edge";
+        sleep = 1'b1;
+        read_word(4'd1);
+        case_name = "sleep entry";
+        idle(4);
+
+        case_name = "read during sleep";
+        read_word(4'd3);
+        idle(1);
+        case_name = "write during sleep";
+        write_word(4'd2, 16'hDEAD);
+        idle(1);
+
+        case_name = "read before ready";
+        sleep = 1'b0;
+        read_word(4'd0);
+        idle(WAKE_EDGES - 1);
+
+        case_name = "data kept through sleep";
+        for (int target = 0; target < 5; target++) read_word(4'(target));
+
+        case_name = "write at the sleep edge";
+        sleep = 1'b1;
+        write_word(4'd5, 16'hC3A5);
+        idle(4);
+
+        // sleep falls with clk low, and the next edge starts the wake
+        case_name = "wake with sleep falling in the low phase";
+        #6;
+        sleep = 1'b0;
+        @(posedge clk);
+        #1;
+        idle(WAKE_EDGES - 1);
+        read_word(4'd5);
+        read_word(4'd1);
+
+        for (int step = 1; step < WAKE_EDGES; step++) begin
+            case_name = $sformatf("sleep request at wake step %0d", step);
+            enter_sleep();
+            idle(1);
+            sleep = 1'b0;
+            idle(step);
+            sleep = 1'b1;
+            idle(WAKE_EDGES - step + 4);
+            wake();
+            read_word(4'd3);
+        end
+
+        for (int held = 1; held <= 3; held++) begin
+            case_name = $sformatf("wake request %0d edges into entry", held);
+            sleep = 1'b1;
+            idle(held);
+            sleep = 1'b0;
+            idle(3 - held + WAKE_EDGES);
+            read_word(4'd0);
+        end
+
+        case_name = "sleep rising in the low phase while asleep";
+        enter_sleep();
+        #6;
+        sleep = 1'b0;
+        #2;
+        sleep = 1'b1;
+        @(posedge clk);
+        #1;
+        idle(2);
+        wake();
+
+        case_name = "reset in run";
+        pulse_reset(1'b0);
+        case_name = "reset in drain";
+        sleep = 1'b1;
+        idle(1);
+        pulse_reset(1'b1);
+        case_name = "reset in isolate";
+        sleep = 1'b1;
+        idle(2);
+        pulse_reset(1'b0);
+        case_name = "reset in asleep";
+        enter_sleep();
+        pulse_reset(1'b1);
+        for (int step = 1; step < WAKE_EDGES; step++) begin
+            case_name = $sformatf("reset at wake step %0d", step);
+            enter_sleep();
+            sleep = 1'b0;
+            idle(step);
+            pulse_reset(step % 2 == 0);
+        end
+
+        case_name = "reset held with sleep high";
+        #2;
+        rst_n = 1'b0;
+        sleep = 1'b1;
+        repeat (2) @(posedge clk);
+        #1;
+        rst_n = 1'b1;
+        idle(3);
+        wake();
+
+        case_name = "data kept through reset";
+        for (int target = 0; target < 6; target++) read_word(4'(target));
+        idle(2);
+
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule
