@@ -76,8 +76,10 @@ named in signoff/pending.
    * - 10
      - The model was compared with an extracted column at ss only.
      - moderate
-     - The model bench simulates the macro with the extracted column at its own corner.
-     - model_access row (not built)
+     - The model bench fits the model at the run's corner from block simulations with the
+       extracted column and compares it with the whole macro on the extracted column in the
+       same run, at tt as the specification names.
+     - model_access row (model bench at tt)
    * - 11
      - With the wordline held through the SR latch, reads swing the bitlines fully and the clock
        energy was underestimated.
@@ -102,7 +104,8 @@ named in signoff/pending.
      - The clock hold latch and the clock gate both change only while clk is low, so sleep
        falling while clk is high makes no edge, and the first gated edge is the next rising edge
        of clk. The sleep step advances on any gated edge without sampling sleep.
-     - sleep bench, both cases; sequencer bench (not built)
+     - sleep bench, both cases; sequencer bench (wake with sleep falling in the low phase, and
+       sleep rising in the low phase while asleep)
    * - R2
      - Retention at the clamp level is judged only on matched, unaged cells, and no row holds
        vdda_sleep_v.
@@ -117,7 +120,10 @@ named in signoff/pending.
        the flops took the next address. Every input now passes a delay cell ahead of its flop.
        Setup and hold times for every input go in the datasheet's pin table, and the benches are
        to launch inputs at the stated hold time.
-     - access bench at ss and 100 C; datasheet and hold-time launch (not built)
+     - access bench at ss and 100 C; the pin timing bench (make pins, outside CI), whose setup
+       and hold times at ss and ff, each at -20 and 100 C, are the datasheet's pin table. The
+       benches launch every input 0.5 ns after the edge, at or after the longest hold time
+       that the table gives.
 
 Findings from the first whole-macro runs
 ----------------------------------------

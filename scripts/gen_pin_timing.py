@@ -21,10 +21,13 @@ SWEEP_NS = (-1.0, 0.6)
 SLEEP_STEP_NS = 0.1
 SLEEP_CYCLES = 8
 RESET_CYCLES = 3
+# the sequencer's clock hold latch clears in the low phase after rst_n rises, so its
+# recovery passes 1 ns at ss and -20 C
+RESET_FIRST_NS = -2.0
 
 
-def offsets(step):
-    first, last = SWEEP_NS
+def offsets(step, first=SWEEP_NS[0]):
+    last = SWEEP_NS[1]
     count = round((last - first) / step)
     return [round(first + index * step, 3) for index in range(count + 1)]
 
@@ -102,7 +105,7 @@ def main():
         edge += SLEEP_CYCLES - 1
 
     # rst_n: released near an edge after a cycle low
-    for offset in offsets(SLEEP_STEP_NS):
+    for offset in offsets(SLEEP_STEP_NS, RESET_FIRST_NS):
         edge += 1
         waves["rst_n"].change(edge - 1, 0.5, 0)
         waves["rst_n"].change(edge, offset, 1)
