@@ -28,7 +28,8 @@ from the CI run of 2026-12-25 on commit 81cf799 (`bash .ci/run` on a clean clone
 HOME, which runs `signoff run` whole on both configurations), unless the row names another run.
 signoff labels every row "on the schematic" in its table, because the blocks other than the
 column are not drawn; the run decks hold the extracted column. Rows that are not met are on
-signoff/pending with their reasons.
+signoff/pending with their reasons. The 40 mean and sigma rows of the 200-sample runs, which
+the goals below combine, are listed one by one in doc/datasheet.md.
 
 | Row | Limit | Figure | Corners | Source | Status |
 |---|---|---|---|---|---|
@@ -36,7 +37,7 @@ signoff/pending with their reasons.
 | pattern: errors at 150 MHz | 0 bits | 0 at every corner | all | extracted column | met |
 | pattern_200mhz | 0 bits | 0 | tt | extracted column | met |
 | power | 0.6 mW | 0.617 mW | tt | extracted column | missed, pending |
-| access | 4.0 ns | 3.57 ns | ss, 100 C | extracted column | met |
+| access | 4.0 ns | 3.57 ns | ss, 100 C | extracted column | met; the planted sense enable fault makes it miss |
 | vddp_droop (project) | at least 0.9936 V | 1.0036 V | ss, 100 C | extracted column | met |
 | sense_split (project, recorded) | none | 289 mV | ss, 100 C | extracted column | recorded |
 | split_over_offset (project goal) | at least 6 | 50.4 (289 mV over 5.73 mV) | ss split over tt sigma | extracted column | met |
@@ -50,6 +51,12 @@ signoff/pending with their reasons.
 | wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | schematic bitcell | met |
 | snm_hold_m4s_mv (project goal) | above 0 mV | 127.7 mV | 5 corners, 200 samples | schematic bitcell | met |
 | sa_offset_sigma | at most 8 mV | 5.73 mV | tt, 200 samples | extracted sense amplifier | met |
+| model_access | at most 10% | 4.69% (model 2.096 ns against 2.199 ns) | tt | model, against the whole macro on the extracted column | met |
+| sequencer_bench | 0 failures | 0 | one run (six cycle-count pairs) | model and sequencer RTL in Icarus | met; the planted sequencer fault makes it miss |
+| sequencer_reset | 0 unknown outputs | 0 | one run | model and sequencer RTL in Icarus | met |
+| flow_violations | 0 | 0 | one run | sequencer routed by the stock flow | met |
+| flow_slack_slow | at least 0 ns | 0.414 ns (hold; setup 3.046 ns) | slow Liberty, 5% derate | sequencer routed by the stock flow | met |
+| flow_slack_fast | at least 0 ns | 0.115 ns (hold; setup 3.934 ns) | fast Liberty, 5% derate | sequencer routed by the stock flow | met |
 | column_rw (signoff/column.toml) | 0 bits | 0 at every corner | all | extracted column alone | met |
 | column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
