@@ -39,7 +39,7 @@ PINS = [
     ("addr[3:0]", "input", "word address"),
     ("din[15:0]", "input", "write data"),
     ("sleep", "input", "sleep request, high to sleep"),
-    ("rst_n", "input", "asynchronous reset of the sequencer and control, active low"),
+    ("rst_n", "input", "asynchronous reset of the sequencer, active low"),
     ("dout[15:0]", "output", "read data, held until the next read, low in sleep"),
     ("ready", "output", "high when the macro takes accesses"),
     ("vdd", "supply", "1.08 to 1.32 V"),
