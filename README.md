@@ -24,8 +24,9 @@ in a ready flag.
 Since 2026-12-25 the macro configuration simulates the drawn column from its extracted netlist
 (bitline wiring of about 30 fF each in place of the 6 fF estimate), with the row decoder, control,
 power header and sequencer on their schematics. The Source column says which. The figures come
-from the CI run of 2026-12-25 on commit 81cf799 (`bash .ci/run` on a clean clone with an empty
+from the CI run of 2026-12-26 on commit 018b2a4 (`bash .ci/run` on a clean clone with an empty
 HOME, which runs `signoff run` whole on both configurations), unless the row names another run.
+doc/datasheet.md is generated from that run.
 signoff labels every row "on the schematic" in its table, because the blocks other than the
 column are not drawn; the run decks hold the extracted column. Rows that are not met are on
 signoff/pending with their reasons. The 40 mean and sigma rows of the 200-sample runs, which
@@ -101,32 +102,38 @@ of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own
 ### Run times
 
 ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
-run logs of the CI run of 2026-12-25 on commit 81cf799 (eight runs at a time on eight cores, so
+run logs of the CI run of 2026-12-26 on commit 018b2a4 (eight runs at a time on eight cores, so
 each run shares the machine), with the column extracted:
 
 | Run | Iterations | Timepoints | Iterations a timepoint | Analysis time |
 |---|---|---|---|---|
-| pattern, tt | 56,298 | 11,558 | 4.87 | 2119 s |
-| pattern, ss | 56,341 | 10,582 | 5.32 | 2141 s |
-| pattern, ff | 58,136 | 12,160 | 4.78 | 2149 s |
-| pattern, sf | 58,177 | 11,254 | 5.17 | 2065 s |
-| pattern, fs | 56,644 | 10,923 | 5.19 | 2165 s |
-| pattern, tt, 200 MHz | 54,606 | 10,841 | 5.04 | 1716 s |
-| access, ss, 100 C | 10,637 | 2,049 | 5.19 | 409 s |
-| sleep, tt | 76,898 | 19,783 | 3.89 | 2876 s |
-| sleep, ss | 76,411 | 18,695 | 4.09 | 2744 s |
-| sleep, ff | 80,246 | 20,638 | 3.89 | 2960 s |
-| sleep, sf (stopped at 542.153 ns) | 78,154 | 8,181 | 9.55 | 2548 s |
-| sleep, fs | 79,268 | 19,641 | 4.04 | 2539 s |
+| pattern, tt | 56,298 | 11,558 | 4.87 | 1883 s |
+| pattern, ss | 56,341 | 10,582 | 5.32 | 1891 s |
+| pattern, ff | 58,136 | 12,160 | 4.78 | 1957 s |
+| pattern, sf | 58,177 | 11,254 | 5.17 | 1965 s |
+| pattern, fs | 56,644 | 10,923 | 5.19 | 1899 s |
+| pattern, tt, 200 MHz | 54,606 | 10,841 | 5.04 | 1526 s |
+| access, ss, 100 C | 10,637 | 2,049 | 5.19 | 366 s |
+| sleep, tt | 76,898 | 19,783 | 3.89 | 2582 s |
+| sleep, ss | 76,411 | 18,695 | 4.09 | 2526 s |
+| sleep, ff | 80,246 | 20,638 | 3.89 | 2697 s |
+| sleep, sf (stopped at 542.153 ns) | 78,154 | 8,181 | 9.55 | 2400 s |
+| sleep, fs | 79,268 | 19,641 | 4.04 | 2342 s |
+| model bench, whole macro at tt | 11,316 | 2,388 | 4.74 | 323 s |
+| model bench, periphery at tt | 11,916 | 2,606 | 4.57 | 163 s |
 
-The 12 whole-macro runs used about 440 minutes of analysis time. The pattern runs at the five
-corners and the sleep runs at tt, ss, ff and sf took the same iterations and timepoints as in the
-CI run on commit 85fb30d (86 minutes of wall time and 468 of user CPU time); that run's figures
-for the other three runs were not kept.
+The 12 whole-macro runs of the rows used about 400 minutes of analysis time, with the same
+iterations and timepoints as in the CI run on commit 81cf799. The three planted faults of the
+macro configuration, the new one on the access bench at ss and 100 C among them, took 391 s of
+wall time. The model bench's other decks (one
+column's loads and read path) take under a minute. The flow script takes about 55 s of CPU on two
+threads (46 s user, 8.5 s system, measured with /usr/bin/time on a run by hand), and the sequencer
+bench's eight Icarus runs a few seconds. The pin timing bench of `make pins` is not run by CI: it
+took 30 to 45 minutes of CPU for each of its four runs.
 
-The whole CI run took 95 minutes of wall time and 529 minutes of user CPU time on eight
-cores, against the aim of 30 minutes of wall time and about 200 minutes of CPU for the whole
-sign-off run, and ended SIGNOFF PASS for signoff/column.toml and SIGNOFF OPEN for
+The whole CI run took 88 minutes of wall time and 499 minutes of user CPU time on eight cores,
+against the aim of 30 minutes of wall time and about 200 minutes of CPU for the whole sign-off
+run, and ended SIGNOFF PASS for signoff/column.toml and SIGNOFF OPEN for
 signoff/kouretainram.toml, with exit 0. On a machine of two cores CI would not finish within its
 120 minutes. This is on signoff/pending (ci_time). The plan allowed 6 minutes of CPU for one
 pattern run and 5 for one sleep run. The design note "Whole-macro run time" gives where the time
