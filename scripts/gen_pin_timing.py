@@ -21,8 +21,8 @@ SWEEP_NS = (-1.0, 0.6)
 SLEEP_STEP_NS = 0.1
 SLEEP_CYCLES = 8
 RESET_CYCLES = 3
-# the sequencer's clock hold latch clears in the low phase after rst_n rises, so its
-# recovery passes 1 ns at ss and -20 C
+# rst_n's release passes the sequencer's clock hold latch before the clock gate, so
+# its sweep starts earlier than the others to keep a slow corner's recovery inside it
 RESET_FIRST_NS = -2.0
 
 

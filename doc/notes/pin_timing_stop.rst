@@ -22,3 +22,13 @@ figures from this run. The sleep and rst_n tests come after it, so scripts/pin_t
 them out of the ss, -20 C run and says so in doc/pin_timing.csv. Their setup and hold times in the
 datasheet are the worst of the other three conditions. This bench is the cheapest one that shows
 the stop, about 30 CPU minutes, and is the vehicle for its diagnosis.
+
+Two faults of the bench itself came up on the way. In its first run (tt, working tree,
+2026-12-25) ce and we printed a setup of 99 ns, the bench's mark for a group whose earliest test
+was never taken. The data written in the edge ahead of the ce and we tests was the word that the
+first test expected to stay, so that test could never pass. The generator now writes the other
+word in that edge, and ce and we read 0.05 ns of setup in the next run at tt (working tree, 2026-12-26). In the first run at ss and -20 C,
+rst_n printed 99 ns as well. That figure was a stale measure after the stop, not a slow recovery,
+but it was read as one at first, and the rst_n sweep was widened to start at -2.0 ns. The wider
+sweep does no harm and stays. scripts/pin_table.py now leaves out every group sampled after a
+stop.
