@@ -39,82 +39,82 @@ xcontrol clk_gated ce we addr addr addr addr din din din din din din din din din
 xwordline wl0 wl_en select vdd 0 sg13g2_and2_1
 xwire_wl0 wl0 0 wire_wordline
 
-xcol wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen wd0 sae iso q vdd vdd 0 column
+xcol wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen wd0 sae iso q vdd vdd 0 0 column
 
 * the other 15 columns' periphery and row 0 cells, as load on the control lines and wl0
 xpw1 bl1 blb1 pre_n wen wd1 vdd 0 precharge_write
 xsa1 bl1 blb1 sae iso q1 vdd 0 sense_amp
-xcell1 bl1 blb1 wl0 vdd 0 bitcell
+xcell1 bl1 blb1 wl0 vdd 0 0 bitcell
 xwire_bl1 bl1 0 wire_bitline
 xwire_blb1 blb1 0 wire_bitline
 xpw2 bl2 blb2 pre_n wen wd2 vdd 0 precharge_write
 xsa2 bl2 blb2 sae iso q2 vdd 0 sense_amp
-xcell2 bl2 blb2 wl0 vdd 0 bitcell
+xcell2 bl2 blb2 wl0 vdd 0 0 bitcell
 xwire_bl2 bl2 0 wire_bitline
 xwire_blb2 blb2 0 wire_bitline
 xpw3 bl3 blb3 pre_n wen wd3 vdd 0 precharge_write
 xsa3 bl3 blb3 sae iso q3 vdd 0 sense_amp
-xcell3 bl3 blb3 wl0 vdd 0 bitcell
+xcell3 bl3 blb3 wl0 vdd 0 0 bitcell
 xwire_bl3 bl3 0 wire_bitline
 xwire_blb3 blb3 0 wire_bitline
 xpw4 bl4 blb4 pre_n wen wd4 vdd 0 precharge_write
 xsa4 bl4 blb4 sae iso q4 vdd 0 sense_amp
-xcell4 bl4 blb4 wl0 vdd 0 bitcell
+xcell4 bl4 blb4 wl0 vdd 0 0 bitcell
 xwire_bl4 bl4 0 wire_bitline
 xwire_blb4 blb4 0 wire_bitline
 xpw5 bl5 blb5 pre_n wen wd5 vdd 0 precharge_write
 xsa5 bl5 blb5 sae iso q5 vdd 0 sense_amp
-xcell5 bl5 blb5 wl0 vdd 0 bitcell
+xcell5 bl5 blb5 wl0 vdd 0 0 bitcell
 xwire_bl5 bl5 0 wire_bitline
 xwire_blb5 blb5 0 wire_bitline
 xpw6 bl6 blb6 pre_n wen wd6 vdd 0 precharge_write
 xsa6 bl6 blb6 sae iso q6 vdd 0 sense_amp
-xcell6 bl6 blb6 wl0 vdd 0 bitcell
+xcell6 bl6 blb6 wl0 vdd 0 0 bitcell
 xwire_bl6 bl6 0 wire_bitline
 xwire_blb6 blb6 0 wire_bitline
 xpw7 bl7 blb7 pre_n wen wd7 vdd 0 precharge_write
 xsa7 bl7 blb7 sae iso q7 vdd 0 sense_amp
-xcell7 bl7 blb7 wl0 vdd 0 bitcell
+xcell7 bl7 blb7 wl0 vdd 0 0 bitcell
 xwire_bl7 bl7 0 wire_bitline
 xwire_blb7 blb7 0 wire_bitline
 xpw8 bl8 blb8 pre_n wen wd8 vdd 0 precharge_write
 xsa8 bl8 blb8 sae iso q8 vdd 0 sense_amp
-xcell8 bl8 blb8 wl0 vdd 0 bitcell
+xcell8 bl8 blb8 wl0 vdd 0 0 bitcell
 xwire_bl8 bl8 0 wire_bitline
 xwire_blb8 blb8 0 wire_bitline
 xpw9 bl9 blb9 pre_n wen wd9 vdd 0 precharge_write
 xsa9 bl9 blb9 sae iso q9 vdd 0 sense_amp
-xcell9 bl9 blb9 wl0 vdd 0 bitcell
+xcell9 bl9 blb9 wl0 vdd 0 0 bitcell
 xwire_bl9 bl9 0 wire_bitline
 xwire_blb9 blb9 0 wire_bitline
 xpw10 bl10 blb10 pre_n wen wd10 vdd 0 precharge_write
 xsa10 bl10 blb10 sae iso q10 vdd 0 sense_amp
-xcell10 bl10 blb10 wl0 vdd 0 bitcell
+xcell10 bl10 blb10 wl0 vdd 0 0 bitcell
 xwire_bl10 bl10 0 wire_bitline
 xwire_blb10 blb10 0 wire_bitline
 xpw11 bl11 blb11 pre_n wen wd11 vdd 0 precharge_write
 xsa11 bl11 blb11 sae iso q11 vdd 0 sense_amp
-xcell11 bl11 blb11 wl0 vdd 0 bitcell
+xcell11 bl11 blb11 wl0 vdd 0 0 bitcell
 xwire_bl11 bl11 0 wire_bitline
 xwire_blb11 blb11 0 wire_bitline
 xpw12 bl12 blb12 pre_n wen wd12 vdd 0 precharge_write
 xsa12 bl12 blb12 sae iso q12 vdd 0 sense_amp
-xcell12 bl12 blb12 wl0 vdd 0 bitcell
+xcell12 bl12 blb12 wl0 vdd 0 0 bitcell
 xwire_bl12 bl12 0 wire_bitline
 xwire_blb12 blb12 0 wire_bitline
 xpw13 bl13 blb13 pre_n wen wd13 vdd 0 precharge_write
 xsa13 bl13 blb13 sae iso q13 vdd 0 sense_amp
-xcell13 bl13 blb13 wl0 vdd 0 bitcell
+xcell13 bl13 blb13 wl0 vdd 0 0 bitcell
 xwire_bl13 bl13 0 wire_bitline
 xwire_blb13 blb13 0 wire_bitline
 xpw14 bl14 blb14 pre_n wen wd14 vdd 0 precharge_write
 xsa14 bl14 blb14 sae iso q14 vdd 0 sense_amp
-xcell14 bl14 blb14 wl0 vdd 0 bitcell
+xcell14 bl14 blb14 wl0 vdd 0 0 bitcell
 xwire_bl14 bl14 0 wire_bitline
 xwire_blb14 blb14 0 wire_bitline
 xpw15 bl15 blb15 pre_n wen wd15 vdd 0 precharge_write
 xsa15 bl15 blb15 sae iso q15 vdd 0 sense_amp
-xcell15 bl15 blb15 wl0 vdd 0 bitcell
+xcell15 bl15 blb15 wl0 vdd 0 0 bitcell
 xwire_bl15 bl15 0 wire_bitline
 xwire_blb15 blb15 0 wire_bitline
 

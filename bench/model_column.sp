@@ -28,7 +28,12 @@ xpre pre_n pre_source vbench vss sg13g2_buf_1
 xen0 en0 en0_source vbench vss sg13g2_buf_1
 xen1 en1 en1_source vbench vss sg13g2_buf_1
 * the macro's drivers and the loads of the other columns
-xsae sae sae_source vdd vss sg13g2_buf_8
+* sae's gate and its last stage on vdd, as in the control block
+xsae_gate sae_gate_n vdd sae_source vdd vdd vss sg13g2_nand3_1
+xsae_p sae sae_gate_n vdd vdd sg13_lv_pmos w=6u l=0.13u
+xsae_awake_p sae vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xsae_n sae sae_gate_n sae_stack vss sg13_lv_nmos w=4u l=0.13u
+xsae_awake_n sae_stack vdd vss vss sg13_lv_nmos w=4u l=0.13u
 xdriver0 vdd vdd en0 vss wl0 vdd vss row_decoder_wordline
 xdriver1 vdd vdd en1 vss wl1 vdd vss row_decoder_wordline
 xwire_sae sae vss wire_rowline
@@ -37,7 +42,7 @@ xwire_wl1 wl1 vss wire_wordline
 csae sae vss {sae_load}
 cwl0 wl0 vss {wl_load}
 cwl1 wl1 vss {wl_load}
-xcolumn wl0 wl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n vss vss sae iso q vdd vdd vss column
+xcolumn wl0 wl1 vss vss vss vss vss vss vss vss vss vss vss vss vss vss pre_n vss vss sae iso q vdd vdd vss vss column
 xwire_q q vss wire_pin
 xload sink q vbench vss sg13g2_inv_1
 cload q vss 10f

@@ -20,7 +20,7 @@ rsae sae_source sae 50
 rwen wen_source wen 50
 riso iso_source iso 50
 rdin din_source din 50
-xcolumn wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen din sae iso q vdd vdd 0 column
+xcolumn wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen din sae iso q vdd vdd 0 0 column
 
 .control
 set num_threads=1

@@ -1,18 +1,23 @@
 snm butterflies of one bitcell
 
-.param hold_v = 0.5
+* retention levels of the sleep rows: lowest vdda and highest vssa
+.param hold_vdda = 0.86
+.param hold_vssa = 0.60
 .csparam vdd = {vdd}
-.csparam hold_v = {hold_v}
+.csparam hold_vdda = {hold_vdda}
+.csparam hold_vssa = {hold_vssa}
 .csparam sweep_step = 2m
 
 vsupply supply 0 {vdd}
 rsupply supply vcell 1
+vground cground 0 0
 vwl_in wl_in 0 {vdd}
 vbl_in bl_in 0 {vdd}
 xwl_buffer wl wl_in vcell 0 sg13g2_buf_1
-xbl_buffer bl bl_in vcell 0 sg13g2_buf_1
-xblb_buffer blb bl_in vcell 0 sg13g2_buf_1
-x1 bl blb wl vcell 0 bitcell
+* the bitlines float at about the array ground in sleep
+xbl_buffer bl bl_in vcell cground sg13g2_buf_1
+xblb_buffer blb bl_in vcell cground sg13g2_buf_1
+x1 bl blb wl vcell cground 0 bitcell
 
 * loop breakers
 * Every butterfly comes from this one instance, so all of them see the same
@@ -79,15 +84,16 @@ wrdata butterfly_aged_qb.dat v(x1.q)
 alter rforce_qb 1e12
 
 * aged hold butterfly at the retention level
-alter vsupply dc = $&hold_v
+alter vsupply dc = $&hold_vdda
+alter vground dc = $&hold_vssa
 alter vwl_in dc = 0
 alter vbl_in dc = 0
 alter rforce_q 1
-dc vforce_q 0 $&hold_v $&sweep_step
+dc vforce_q $&hold_vssa $&hold_vdda $&sweep_step
 wrdata butterfly_hold_q.dat v(x1.qb)
 alter rforce_q 1e12
 alter rforce_qb 1
-dc vforce_qb 0 $&hold_v $&sweep_step
+dc vforce_qb $&hold_vssa $&hold_vdda $&sweep_step
 wrdata butterfly_hold_qb.dat v(x1.q)
 alter rforce_qb 1e12
 .endc

@@ -11,7 +11,7 @@ xblb_buffer blb wl_in vcell 0 sg13g2_buf_1
 * The swept bitline is driven straight from its source, because the trip
 * voltage is defined at the bitline itself and a buffer would shift it.
 vbl bl 0 {vdd}
-x1 bl blb wl vcell 0 bitcell
+x1 bl blb wl vcell 0 0 bitcell
 
 * one on q, the side of the swept bitline
 .nodeset v(x1.q)={vdd} v(x1.qb)=0

@@ -62,6 +62,9 @@ places that every block shares, so they join across the blocks:
    * - vss
      - 4.6
      - whole column
+   * - vssa
+     - 5.1
+     - bitcells
    * - vdda
      - 5.6
      - bitcells
@@ -102,9 +105,9 @@ Every port is labelled in the column cell on a short piece of metal of its own.
    * - vss, vddp
      - Metal3
      - foot of their spines
-   * - vdda
+   * - vdda, vssa
      - Metal3
-     - foot of its spine in xcell0
+     - foot of their spines in xcell0
 
 Extracted wiring
 ----------------

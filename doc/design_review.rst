@@ -229,3 +229,95 @@ below saved (ngspice, schematic). Each finding keeps its row here.
      - the macro's pattern, access and sleep rows on the extracted column; column_rw in
        signoff/column.toml at every corner (0 errors)
 
+
+Review of the second sleep design
+---------------------------------
+
+After the first whole-macro runs missed the sleep row, the plan's second sleep design was read by
+a reviewer who had no part in it. Rows S1 to S4 are that review's findings. Rows G1 to G4 are
+findings on the landings since the first review, from the landed netlists, benches, notes and
+pending list, the CI run that the README reported then, reruns of the access and sleep decks
+outside CI, and single-device runs at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In settled sleep at ff the collapsed periphery holds the bitlines near 0 V through the
+       precharge and isolation devices. The high node's access device leaks into its bitline
+       and the low node's drains vssa, so a cell at vssa = 0.3 V draws 1.32 nA instead of
+       0.65 nA.
+     - serious
+     - The last stages of pre_n and sae are NAND gates on vdd in the control block, forced
+       high while vddp is off, so the precharge and isolation devices are off and the
+       bitlines float. They follow soft_n, not iso, because iso stays high for two cycles of
+       wake with vddp up, and a sae held high then fires the sense latches into their
+       output latches. Each write pull-down keeps its two series devices, both gated from the
+       collapsed periphery. The bitlines then float below vssa (0.11 V at ff with vssa at
+       0.52 V in the settled case).
+     - sleep_current row; bitline_sleep_v printed by the settled case
+   * - S2
+     - On any wake, a shell that forces the core's outputs only while dormant lets soft_n,
+       main_n and iso arrive near 0 V from the unpowered core once sleep falls, so every
+       header turns on at once and a wordline can fire with the periphery unknown.
+     - serious
+     - The shell forces soft_n, main_n and iso high and ready and clk_gated low while
+       dormant and while the core's reset is held. It releases the reset in the first low
+       phase of clk after the core's header turns on, when vdds is up. The core's reset state
+       gives the forced levels, so the release makes no glitch.
+     - sequencer bench (the core's state is unknown until 2 ns after its header turns on, and
+       the planted fault shell_releases_reset_early is caught); sleep bench, both wakes
+   * - S3
+     - At ff a shell of eight kit cells, the iso driver and the footer driver take 55 to
+       90 nA against the first 50 nA line.
+     - moderate
+     - Shell gates are chosen in the state that leaks least when forced, inputs tied so that
+       every off path has two devices in series, and the shell's iso gate drives iso itself
+       in place of a buffer. The split by branch at ff is in the design note "Sleep current,
+       second design".
+     - sleep_current row; the split in that note
+   * - S4
+     - A netlist built from the plan, with vssa only at the bitcell, leaves each column's
+       vssa floating or ties it to vss.
+     - moderate
+     - vssa is a port of the bitcell, the column, the power header and a net of the top level,
+       and the drawn column carries it on its own spine. The footer's gate is made in the
+       power header from main_n on vdd.
+     - the column's LVS in signoff/column.toml; pattern rows at every corner; vssa_bounce row
+   * - G1
+     - Sleep current was 1,134 nA at ff against at most 300 nA.
+     - serious
+     - The second sleep design: raised array ground with a footer and a two-diode clamp,
+       floating bitlines, a sleeping sequencer core (rows S1 to S4).
+     - sleep_current row (sleep bench at ff, settled case, clk running)
+   * - G2
+     - The row sleep_settled stood on a 'tool:' reason that no longer held: on the extracted
+       column the settled case that holds only each cell's low node runs through at ss and sf.
+     - moderate
+     - The settled case starts from the DC sleep state with each cell's low node tied to vssa
+       by 1 uS for the operating point only, and settles in 40 cycles. Both the header
+       turn-off stop of the written case (design note "Whole-macro runs stopped with 'timestep
+       too small'") and the settled start are taken at every corner.
+     - sleep_settled row at every corner
+   * - G3
+     - Wake was 36.1 ns against 40 ns at ss and -20 C, under one cycle of margin, so a
+       sequencer that loses a cycle misses the row.
+     - moderate
+     - The core's reset is released in the low phase of the cycle in which sleep falls, so
+       the first gated edge is the next rising edge, as before. This needs sleep to fall in
+       the high phase of clk, which the datasheet states.
+     - wake row at ss; sequencer bench counts the edges from sleep falling to ready
+   * - G4
+     - CI took 72 minutes on eight cores and about 425 CPU minutes, so it would not finish
+       on two cores.
+     - serious
+     - The written case's clk stops low from eight edges after the sleep edge to eight edges
+       before sleep falls, which also covers a clock that stops in sleep; the settled case
+       keeps clk running for sleep_na. The sequencer's core is unpowered in sleep.
+     - README run times; ci_time on signoff/pending with its figures

@@ -1,4 +1,4 @@
-.subckt control clk_gated ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ready ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 pre_n wl_en wen sae vddp vss
+.subckt control clk_gated ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ready ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 pre_n wl_en wen sae soft_n vddp vdd vss
 
 xtie reset_n vddp vss sg13g2_tiehi
 
@@ -17,34 +17,33 @@ xdata_gate clock_data_gated clk_gated loading vddp vss sg13g2_lgcp_1
 xclock_data clock_data clock_data_gated vddp vss sg13g2_buf_4
 
 * input hold delay
-* Every input passes a delay cell before its flop. The clock reaches the flops
-* about 0.55 ns after the clk pin at ss and 100 C, later than an input launched
-* 0.5 ns after the edge may change, so without it the flops take the next value.
-* dlygate4sd1_1: the shortest delay cell covers that 0.05 ns with room (access
-* at ss and 100 C reads without error with it) and switches less charge than the
-* sd3 cell it replaces, about 13 uW less at tt by the Liberty energies.
-xhold_ce ce_held ce vddp vss sg13g2_dlygate4sd1_1
-xhold_we we_held we vddp vss sg13g2_dlygate4sd1_1
-xhold_a0 a0_held a0 vddp vss sg13g2_dlygate4sd1_1
-xhold_a1 a1_held a1 vddp vss sg13g2_dlygate4sd1_1
-xhold_a2 a2_held a2 vddp vss sg13g2_dlygate4sd1_1
-xhold_a3 a3_held a3 vddp vss sg13g2_dlygate4sd1_1
-xhold_d0 d0_held d0 vddp vss sg13g2_dlygate4sd1_1
-xhold_d1 d1_held d1 vddp vss sg13g2_dlygate4sd1_1
-xhold_d2 d2_held d2 vddp vss sg13g2_dlygate4sd1_1
-xhold_d3 d3_held d3 vddp vss sg13g2_dlygate4sd1_1
-xhold_d4 d4_held d4 vddp vss sg13g2_dlygate4sd1_1
-xhold_d5 d5_held d5 vddp vss sg13g2_dlygate4sd1_1
-xhold_d6 d6_held d6 vddp vss sg13g2_dlygate4sd1_1
-xhold_d7 d7_held d7 vddp vss sg13g2_dlygate4sd1_1
-xhold_d8 d8_held d8 vddp vss sg13g2_dlygate4sd1_1
-xhold_d9 d9_held d9 vddp vss sg13g2_dlygate4sd1_1
-xhold_d10 d10_held d10 vddp vss sg13g2_dlygate4sd1_1
-xhold_d11 d11_held d11 vddp vss sg13g2_dlygate4sd1_1
-xhold_d12 d12_held d12 vddp vss sg13g2_dlygate4sd1_1
-xhold_d13 d13_held d13 vddp vss sg13g2_dlygate4sd1_1
-xhold_d14 d14_held d14 vddp vss sg13g2_dlygate4sd1_1
-xhold_d15 d15_held d15 vddp vss sg13g2_dlygate4sd1_1
+* Every input passes a delay cell before its flop. The clock reaches the flops about
+* 0.8 ns after the clk pin at ss and 100 C, through the sequencer's core on its own
+* rail and the shell's isolation gates, later than an input launched 0.5 ns after the
+* edge may change. The dlygate4sd1 cells that covered the earlier 0.55 ns let the flops
+* take the next cycle's inputs behind the new sequencer, so the sd3 cells are back.
+xhold_ce ce_held ce vddp vss sg13g2_dlygate4sd3_1
+xhold_we we_held we vddp vss sg13g2_dlygate4sd3_1
+xhold_a0 a0_held a0 vddp vss sg13g2_dlygate4sd3_1
+xhold_a1 a1_held a1 vddp vss sg13g2_dlygate4sd3_1
+xhold_a2 a2_held a2 vddp vss sg13g2_dlygate4sd3_1
+xhold_a3 a3_held a3 vddp vss sg13g2_dlygate4sd3_1
+xhold_d0 d0_held d0 vddp vss sg13g2_dlygate4sd3_1
+xhold_d1 d1_held d1 vddp vss sg13g2_dlygate4sd3_1
+xhold_d2 d2_held d2 vddp vss sg13g2_dlygate4sd3_1
+xhold_d3 d3_held d3 vddp vss sg13g2_dlygate4sd3_1
+xhold_d4 d4_held d4 vddp vss sg13g2_dlygate4sd3_1
+xhold_d5 d5_held d5 vddp vss sg13g2_dlygate4sd3_1
+xhold_d6 d6_held d6 vddp vss sg13g2_dlygate4sd3_1
+xhold_d7 d7_held d7 vddp vss sg13g2_dlygate4sd3_1
+xhold_d8 d8_held d8 vddp vss sg13g2_dlygate4sd3_1
+xhold_d9 d9_held d9 vddp vss sg13g2_dlygate4sd3_1
+xhold_d10 d10_held d10 vddp vss sg13g2_dlygate4sd3_1
+xhold_d11 d11_held d11 vddp vss sg13g2_dlygate4sd3_1
+xhold_d12 d12_held d12 vddp vss sg13g2_dlygate4sd3_1
+xhold_d13 d13_held d13 vddp vss sg13g2_dlygate4sd3_1
+xhold_d14 d14_held d14 vddp vss sg13g2_dlygate4sd3_1
+xhold_d15 d15_held d15 vddp vss sg13g2_dlygate4sd3_1
 
 * input registers
 * ce is accepted only where ready was already high
@@ -112,9 +111,7 @@ xwl_buf wl_en wl_gate vddp vss sg13g2_buf_4
 
 * sense enable
 * clock_time ends sae with the clock so the sense nodes precharge in the low phase
-xsae_gate sae_gate reading sensed clock_time vddp vss sg13g2_and3_1
-* buf_8: 16 latch tails and isolation gates, about 150 fF
-xsae_buf sae sae_gate vddp vss sg13g2_buf_8
+xsae_gate sae_gate_n reading sensed clock_time vddp vss sg13g2_nand3_1
 
 * write pulse
 xwen_gate wen_gate writing decoded pulsed_n vddp vss sg13g2_and3_1
@@ -124,7 +121,26 @@ xwen_buf wen wen_gate vddp vss sg13g2_buf_4
 * precharge
 * the wl_en copy is delayed like the wordline driver, so precharge never overlaps the wordline
 xwl_late wl_late wl_en vddp vss sg13g2_dlygate4sd1_1
-xpre_gate pre_gate clock_time wl_late wen vddp vss sg13g2_or3_1
-* buf_8: 48 precharge gates, about 70 fF
-xpre_buf pre_n pre_gate vddp vss sg13g2_buf_8
+xpre_gate pre_gate_n clock_time wl_late wen vddp vss sg13g2_nor3_1
+
+* last stages on vdd
+* While vddp is off (soft_n high) these hold sae and pre_n at vdd, so the isolation
+* and precharge devices are off and the bitlines float at the array ground. They
+* follow soft_n, not iso: iso stays high for two cycles of wake with vddp up, and a
+* sae held high then would fire the sense latches into their output latches.
+* long pmos: soft_n is high in sleep, so this pmos leaks
+xawake_p awake soft_n vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xawake_n awake soft_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+* 6u pull-up: 16 latch tails and isolation gates, about 150 fF, as the buf_8 it replaces
+xsae_p sae sae_gate_n vdd vdd sg13_lv_pmos w=6u l=0.13u
+xsae_awake_p sae awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xsae_n sae sae_gate_n sae_stack vss sg13_lv_nmos w=4u l=0.13u
+* awake at the foot: the other gate sits at vddp's sleep level, and the off foot then
+* sees a small drain voltage
+xsae_awake_n sae_stack awake vss vss sg13_lv_nmos w=4u l=0.13u
+* 6u pull-up: 48 precharge gates, about 70 fF, ends the precharge at the clock edge
+xpre_p pre_n pre_gate_n vdd vdd sg13_lv_pmos w=6u l=0.13u
+xpre_awake_p pre_n awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpre_n pre_n pre_gate_n pre_stack vss sg13_lv_nmos w=4u l=0.13u
+xpre_awake_n pre_stack awake vss vss sg13_lv_nmos w=4u l=0.13u
 .ends

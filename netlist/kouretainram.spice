@@ -1,35 +1,35 @@
 .subckt kouretainram clk ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15 sleep rst_n ready vdd vss
 
-* always-on sequencer and clock gate
-xsequencer clk rst_n sleep soft_n main_n iso_early ready clk_gated vdd vss sequencer
-
-* iso fans out to 16 sense amplifiers, 16 wordline clamps and 16 dout clamps
-xiso_buffer iso iso_early vdd vss sg13g2_buf_4
+* sequencer, shell on vdd and core on its own rail
+* The shell's iso gate drives the 16 sense amplifiers, wordline clamps and dout clamps
+* itself. iso moves only at mode changes, a cycle ahead of any access, and the buf_4
+* that drove it before leaked about 24 nA in sleep at ff.
+xsequencer clk rst_n sleep soft_n main_n iso ready clk_gated vdd vss sequencer
 
 * rails
-xheader vdd vddp vdda soft_n main_n vss power_header
+xheader vdd vddp vdda vssa soft_n main_n vss power_header
 
 * registers, timing and decode
-xcontrol clk_gated ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 pre_n wl_en wen sae vddp vss control
+xcontrol clk_gated ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15 ready ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 pre_n wl_en wen sae soft_n vddp vdd vss control
 xdecoder ra0 ra1 ra2 ra3 wl_en iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp vss row_decoder
 
 * array, one column a data bit
-xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd0 sae iso dout0 vddp vdda vss column
-xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd1 sae iso dout1 vddp vdda vss column
-xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd2 sae iso dout2 vddp vdda vss column
-xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd3 sae iso dout3 vddp vdda vss column
-xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd4 sae iso dout4 vddp vdda vss column
-xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd5 sae iso dout5 vddp vdda vss column
-xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd6 sae iso dout6 vddp vdda vss column
-xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd7 sae iso dout7 vddp vdda vss column
-xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd8 sae iso dout8 vddp vdda vss column
-xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd9 sae iso dout9 vddp vdda vss column
-xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd10 sae iso dout10 vddp vdda vss column
-xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd11 sae iso dout11 vddp vdda vss column
-xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd12 sae iso dout12 vddp vdda vss column
-xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd13 sae iso dout13 vddp vdda vss column
-xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd14 sae iso dout14 vddp vdda vss column
-xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd15 sae iso dout15 vddp vdda vss column
+xcolumn0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd0 sae iso dout0 vddp vdda vssa vss column
+xcolumn1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd1 sae iso dout1 vddp vdda vssa vss column
+xcolumn2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd2 sae iso dout2 vddp vdda vssa vss column
+xcolumn3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd3 sae iso dout3 vddp vdda vssa vss column
+xcolumn4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd4 sae iso dout4 vddp vdda vssa vss column
+xcolumn5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd5 sae iso dout5 vddp vdda vssa vss column
+xcolumn6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd6 sae iso dout6 vddp vdda vssa vss column
+xcolumn7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd7 sae iso dout7 vddp vdda vssa vss column
+xcolumn8 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd8 sae iso dout8 vddp vdda vssa vss column
+xcolumn9 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd9 sae iso dout9 vddp vdda vssa vss column
+xcolumn10 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd10 sae iso dout10 vddp vdda vssa vss column
+xcolumn11 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd11 sae iso dout11 vddp vdda vssa vss column
+xcolumn12 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd12 sae iso dout12 vddp vdda vssa vss column
+xcolumn13 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd13 sae iso dout13 vddp vdda vssa vss column
+xcolumn14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd14 sae iso dout14 vddp vdda vssa vss column
+xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_n wen wd15 sae iso dout15 vddp vdda vssa vss column
 
 * dout clamps: hold each pin low while vddp is off and the column drivers float
 xclamp0 dout0 iso vss vss sg13_lv_nmos w=0.3u l=0.13u

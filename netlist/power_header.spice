@@ -1,4 +1,4 @@
-.subckt power_header vdd vddp vdda soft_n main_n vss
+.subckt power_header vdd vddp vdda vssa soft_n main_n vss
 
 * soft header
 * 28u at l=0.3u charges vddp to 90% in about 10 ns at ss -20 c with about 3 ma at ff
@@ -19,8 +19,28 @@ xmain3 vddp main_n vdd vdd sg13_lv_pmos w=12u l=0.3u
 xarray vdda main_n vdd vdd sg13_lv_pmos w=4u l=0.3u
 
 * retention clamp
-* weak diode, vdda about 0.6 v at fs 100 c with 256 leaking cells, lower at ff to cut their leakage
-xclamp vdda vdda vdd vdd sg13_lv_pmos w=0.3u l=2u
+* A strong diode: the lowest vdda (fs, 1.08 v, 100 c) and the highest vssa (sf, -20 c)
+* bound the hold butterfly, and 4u keeps vdda near 0.89 v there. At ff it costs a few
+* na, because the cells' leakage hardly falls with vdda.
+xclamp vdda vdda vdd vdd sg13_lv_pmos w=4u l=0.3u
+
+* array footer
+* on with the main header; 16u holds vssa within 30 mV of vss with a whole row
+* reading at ss. l=0.13u leaks least here: at ff 100 c a 0.2u nmos leaks more
+xfooter1 vssa footer_on vss vss sg13_lv_nmos w=8u l=0.13u
+xfooter2 vssa footer_on vss vss sg13_lv_nmos w=8u l=0.13u
+
+* footer driver on vdd
+* main_n is high in sleep, so the long pmos is the one that leaks
+xfooter_p footer_on main_n vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xfooter_n footer_on main_n vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* ground clamp
+* Two diodes in series: vssa rises to about 0.5 v at ff 100 c, where the array leaks
+* about 130 na against 195 na over one diode at 0.28 v. A single diode cannot be made
+* weaker, because a narrower or longer device leaks more in this kit.
+xground_clamp1 vssa vssa ground_clamp vss sg13_lv_nmos w=0.3u l=0.13u
+xground_clamp2 ground_clamp ground_clamp vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * decoupling
 * 1000 um2 of nmos gate, about 12 pf at vdd; l=2u keeps the channel resistance near 3 ohm

@@ -12,6 +12,183 @@ module sequencer #(
     output logic clk_gated
 );
 
+    logic       asleep;
+    logic       awake;
+    logic       soft_on;
+    logic       main_on;
+    logic       iso_n;
+    logic       ready_core;
+    logic       clk_gated_core;
+    logic       wake;
+    logic       dormant_set;
+    logic       dormant_n;
+    (* keep *)
+    logic       dormant;
+    logic       core_off;
+    logic       release_set;
+    logic       core_rst_n;
+    logic       core_reset;
+    logic       ready_n;
+    logic       clk_gated_n;
+
+    sequencer_core #(
+        .SOFT_CYCLES(SOFT_CYCLES),
+        .MAIN_CYCLES(MAIN_CYCLES)
+    ) u_core (
+        .clk      (clk),
+        .rst_n    (core_rst_n),
+        .sleep    (sleep),
+        .asleep   (asleep),
+        .awake    (awake),
+        .soft_on  (soft_on),
+        .main_on  (main_on),
+        .iso_n    (iso_n),
+        .ready    (ready_core),
+        .clk_gated(clk_gated_core)
+    );
+
+    // The shell stays on vdd while the core's rail is off and its outputs sit
+    // near 0 V. Every shell gate then has two or more off transistors in
+    // series, so inputs are tied together where one would stand alone. clk
+    // drives the transistor next to the output of its stack, because next to
+    // vdd its edges lift the inner nodes above vdd and the gate leaks several
+    // times more.
+
+    // dormant latch, driving the core's header
+    // Set in the low phase after the core reaches asleep, so that the core's
+    // last gated pulse is whole, and cleared while sleep is low.
+    sg13g2_nor4_1 u_dormant_set (
+        .A(dormant),
+        .B(dormant),
+        .C(awake),
+        .D(clk),
+        .Y(dormant_set)
+    );
+
+    sg13g2_nor4_1 u_dormant_n (
+        .A(dormant),
+        .B(dormant),
+        .C(dormant),
+        .D(dormant_set),
+        .Y(dormant_n)
+    );
+
+    sg13g2_nor3_1 u_wake (
+        .A(sleep),
+        .B(sleep),
+        .C(sleep),
+        .Y(wake)
+    );
+
+    sg13g2_a22oi_1 u_dormant (
+        .A1(dormant_n),
+        .A2(dormant_n),
+        .B1(wake),
+        .B2(wake),
+        .Y (dormant)
+    );
+
+    // core reset
+    // The release latch is cleared while the core is off or rst_n is low, and
+    // set in a low phase of clk with the core awake. Sleep falls early in the
+    // high phase, so the core's rail has the rest of that phase to come up,
+    // and the clock hold still clears in the same low phase, which keeps
+    // wake's cycle count. An asleep core never sets the latch, so it cannot
+    // race the dormant latch in the low phase that sets dormant.
+    sg13g2_nand3_1 u_core_off (
+        .A(dormant_n),
+        .B(dormant_n),
+        .C(rst_n),
+        .Y(core_off)
+    );
+
+    sg13g2_nor4_1 u_release_set (
+        .A(core_off),
+        .B(core_off),
+        .C(asleep),
+        .D(clk),
+        .Y(release_set)
+    );
+
+    sg13g2_nor3_1 u_core_rst_n (
+        .A(core_off),
+        .B(core_off),
+        .C(core_reset),
+        .Y(core_rst_n)
+    );
+
+    sg13g2_a22oi_1 u_core_reset (
+        .A1(release_set),
+        .A2(release_set),
+        .B1(core_rst_n),
+        .B2(core_rst_n),
+        .Y (core_reset)
+    );
+
+    // isolation
+    // The core's reset state gives the forced levels, so the release makes
+    // no glitch.
+    sg13g2_nand2_1 u_soft_n (
+        .A(soft_on),
+        .B(core_rst_n),
+        .Y(soft_n)
+    );
+
+    sg13g2_nand2_1 u_main_n (
+        .A(main_on),
+        .B(core_rst_n),
+        .Y(main_n)
+    );
+
+    sg13g2_nand2_1 u_iso (
+        .A(iso_n),
+        .B(core_rst_n),
+        .Y(iso)
+    );
+
+    sg13g2_nand2_1 u_ready_n (
+        .A(ready_core),
+        .B(core_rst_n),
+        .Y(ready_n)
+    );
+
+    sg13g2_nor2_1 u_ready (
+        .A(ready_n),
+        .B(core_reset),
+        .Y(ready)
+    );
+
+    sg13g2_nand2_1 u_clk_gated_n (
+        .A(clk_gated_core),
+        .B(core_rst_n),
+        .Y(clk_gated_n)
+    );
+
+    // an inverter, not a nor, on the clock's path: the nor's series pull-up added
+    // to the access time, and an inv_2 leaked 15 nA in sleep at ff against 8 for this
+    sg13g2_inv_1 u_clk_gated (
+        .A(clk_gated_n),
+        .Y(clk_gated)
+    );
+
+endmodule
+
+module sequencer_core #(
+    parameter int SOFT_CYCLES = 2,
+    parameter int MAIN_CYCLES = 1
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic sleep,
+    output logic asleep,
+    output logic awake,
+    output logic soft_on,
+    output logic main_on,
+    output logic iso_n,
+    output logic ready,
+    output logic clk_gated
+);
+
     // steps along the sequence, held in gray code
     localparam int Asleep = 0;
     localparam int MainOn = SOFT_CYCLES + 1;
@@ -34,17 +211,18 @@ module sequencer #(
     logic [2:0] state;
     logic [2:0] state_next;
     logic [2:0] step;
-    logic       asleep;
-    logic       awake;
     logic       enable;
-    logic       reset;
-    logic       hold;
-    logic       hold_n;
     logic       hold_set;
     logic       hold_clear;
     logic       hold_force;
     logic       clk_held_n;
     logic       clk_held;
+
+    // Nets, and the flops take the inverted reset, so that a testbench can
+    // force the core's state and reset without reaching the shell.
+    wire        reset;
+    wire        hold;
+    wire        hold_n;
 
     assign step = from_gray(state);
     assign asleep = (step == Asleep) & sleep;
@@ -54,9 +232,9 @@ module sequencer #(
 
     // clock hold ahead of the clock gate
     // The lgcp's own clock inverters follow clk even with its gate closed, so
-    // in sleep clk is stopped at the nand. hold changes only while clk is low,
-    // and clk drives the outer transistor of each stack so that no inner node
-    // of these cells toggles in sleep.
+    // clk is stopped at the nand while the core waits in asleep. hold changes
+    // only while clk is low, and clk drives the outer transistor of each stack
+    // so that no inner node of these cells toggles then.
     sg13g2_nor3_1 u_hold_set (
         .A(clk),
         .B(awake),
@@ -122,18 +300,18 @@ module sequencer #(
         end
     end
 
-    always_ff @(posedge clk_gated or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_gated or posedge reset) begin
+        if (reset) begin
             state <= to_gray(3'(Asleep));
         end else begin
             state <= state_next;
         end
     end
 
-    // outputs
-    assign soft_n = (step == Asleep);
-    assign main_n = (step < MainOn);
-    assign iso = !(step == Run || step == Drain);
+    // outputs, active high so that the shell's gates see 0 V with the core off
+    assign soft_on = (step != Asleep);
+    assign main_on = (step >= MainOn);
+    assign iso_n = (step == Run || step == Drain);
     assign ready = (step == Run);
 
 endmodule

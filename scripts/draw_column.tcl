@@ -16,7 +16,7 @@ random seed 1
 set track_pitch 0.5
 set spine_pitch 0.5
 # through spines and their offsets
-set through {bl 0 blb 2 vss 4 vdda 5 vddp 5.5}
+set through {bl 0 blb 2 vss 4 vssa 4.5 vdda 5 vddp 5.5}
 # the bitline pair starts at the sense amplifier's isolation row, not at its foot
 set trimmed(sense_amp) {bl blb}
 
@@ -24,9 +24,9 @@ set trimmed(sense_amp) {bl blb}
 # entry: type w l left gate right (left is the generator's drain side); or ntap/ptap net
 set block(bitcell) {
     {{ntap vdda} {pmos 0.15 0.3 q qb vdda} {pmos 0.15 0.3 vdda q qb} {ptap vss}
-     {nmos 0.5 0.13 q qb vss} {nmos 0.5 0.13 vss q qb} {nmos 0.3 0.13 q wl bl} {nmos 0.3 0.13 blb wl qb}}
+     {nmos 0.5 0.13 q qb vssa} {nmos 0.5 0.13 vssa q qb} {nmos 0.3 0.13 q wl bl} {nmos 0.3 0.13 blb wl qb}}
 }
-set ports(bitcell) {bl blb wl vdda vss}
+set ports(bitcell) {bl blb wl vdda vssa vss}
 
 set block(precharge_write) {
     {{ptap vss} {nmos 1.2 0.13 vss din_n pull} {nmos 1.2 0.13 pull wen bl} {nmos 1.2 0.13 blb wen pullb}
@@ -125,7 +125,7 @@ proc tracks_in_order {nets} {
     set signals {}
     foreach net $nets {
         if {$net in $outer || $net in $inner} { continue }
-        if {$net in {vss vdda vddp}} { lappend rails $net } else { lappend signals $net }
+        if {$net in {vss vssa vdda vddp}} { lappend rails $net } else { lappend signals $net }
     }
     set half [expr {([llength $rails] + 1) / 2}]
     set left [lrange $rails 0 [expr {$half - 1}]]
@@ -407,7 +407,7 @@ for {set word 0} {$word < 16} {incr word} {
 load column -silent
 foreach {instance net port} {
     xsense_amp vss vss xsense_amp vddp vddp xsense_amp sae sae xsense_amp iso iso xsense_amp q q
-    xprecharge_write pre_n pre_n xprecharge_write wen wen xprecharge_write din din xcell0 vdda vdda
+    xprecharge_write pre_n pre_n xprecharge_write wen wen xprecharge_write din din xcell0 vdda vdda xcell0 vssa vssa
 } {
     set name [expr {[string match xcell* $instance] ? "bitcell" : [string range $instance 1 end]}]
     lassign [dict get [lindex $layout($name) 4] $net] x y layer

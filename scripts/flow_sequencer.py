@@ -11,6 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "flow" / "sequencer"
 PLATFORM = "ihp-sg13g2"
+CORE = "sequencer_core"
+CORE_INSTANCE = "u_core"
+HEADER_CONTROL = "dormant"
 LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
@@ -32,14 +35,20 @@ def route(flow_home, work):
     run(["make", "-C", str(flow_home), f"DESIGN_CONFIG={DESIGN / 'config.mk'}",
          f"WORK_HOME={work}", "NUM_CORES=2", "route"], work / "flow.log")
 
-    # kit cells instanced by hand
-    instanced = re.compile(r"^\s*(sg13g2_\w+)\s+(\w+)\s*\(", re.MULTILINE)
+    # kit cells instanced by hand, the core's under its instance name once flattened
+    instanced = re.compile(r"^\s*(sg13g2_\w+)\s+\\?([\w.]+)\s*\(", re.MULTILINE)
     netlist = work / "results" / PLATFORM / "sequencer" / "base" / "1_2_yosys.v"
-    wanted = instanced.findall((ROOT / "rtl" / "sequencer.sv").read_text())
-    kept = set(instanced.findall(netlist.read_text())) if netlist.is_file() else set()
+    shell, core = (ROOT / "rtl" / "sequencer.sv").read_text().split(f"module {CORE}", 1)
+    wanted = instanced.findall(shell) + [(kind, f"{CORE_INSTANCE}.{name}") for kind, name in instanced.findall(core)]
+    text = netlist.read_text() if netlist.is_file() else ""
+    kept = set(instanced.findall(text))
     missing = [" ".join(pair) for pair in wanted if pair not in kept]
     if not wanted or missing:
         fail(f"synthesis did not keep {', '.join(missing) or 'the kit cells'} in {netlist}")
+
+    # the core's header is added to the generated netlist only, so its gate net must survive
+    if not re.search(rf"^\s*wire\s+{HEADER_CONTROL}\s*;", text, re.MULTILINE):
+        fail(f"synthesis did not keep the header control net {HEADER_CONTROL} in {netlist}")
 
     metrics = work / "logs" / PLATFORM / "sequencer" / "base" / "5_2_route.json"
     try:

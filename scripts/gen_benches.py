@@ -21,6 +21,9 @@ NOMINAL_MHZ = 150
 SLEEP_US = 1.0
 SETTLED_EDGES = 40
 WAKE_TRIES = 7
+# the written case's clk stops this many edges after the sleep edge and restarts as
+# many before sleep falls
+CLOCK_STOP_AFTER = 8
 CLAMP_GUESS = 0.55
 
 
@@ -41,6 +44,7 @@ class Schedule:
         self.holds = []
         self.access_reads = []
         self.wake_reads = []
+        self.clock_stop = None
 
     def edge(self, **values):
         defaults = {"ce": 0, "we": 0, "addr": 0, "din": 0, "sleep": 0, "rst_n": 1}
@@ -147,9 +151,10 @@ def sleep_schedule():
     schedule.idle(1)
     for word in range(WORDS - 1):
         schedule.write(word, inverse(checkerboard(word)))
-    schedule.write(WORDS - 1, inverse(checkerboard(WORDS - 1)), sleep=1)
+    sleep_edge = schedule.write(WORDS - 1, inverse(checkerboard(WORDS - 1)), sleep=1)
     schedule.idle(sleep_edges - 1, sleep=1)
     written_wake = len(schedule.edges) + 1
+    schedule.clock_stop = (sleep_edge + CLOCK_STOP_AFTER, written_wake - CLOCK_STOP_AFTER)
     number = wake_from_sleep(schedule, inverse(checkerboard(0)))
     schedule.wake_reads.append((written_wake, number, inverse(checkerboard(0))))
     for word in range(1, WORDS):
@@ -177,7 +182,16 @@ def header(title, schedule):
     lines.append("vbench vbench 0 {vdd}")
     lines.append("")
     lines.append("* clock, rising at every whole period")
-    lines.append("vclk clk_source 0 pulse(0 {vdd} {per-50p} 100p 100p {per/2-100p} {per})")
+    if schedule.clock_stop is None:
+        lines.append("vclk clk_source 0 pulse(0 {vdd} {per-50p} 100p 100p {per/2-100p} {per})")
+    else:
+        # the gate moves three quarters into a period, while the pulse is low
+        stop, restart = schedule.clock_stop
+        lines.append(f"* stopped low from edge {stop} to edge {restart}, inside the written case's sleep")
+        lines.append("vclk_pulse clk_pulse 0 pulse(0 {vdd} {per-50p} 100p 100p {per/2-100p} {per})")
+        lines.append(f"vclk_run clk_run 0 pwl(0 1 {{{stop - 1}.75*per}} 1 {{{stop - 1}.75*per+100p}} 0 "
+                     f"{{{restart - 1}.75*per}} 0 {{{restart - 1}.75*per+100p}} 1)")
+        lines.append("bclk clk_source 0 v=v(clk_pulse)*v(clk_run)")
     lines.append("xclk clk clk_source vbench 0 sg13g2_buf_2")
     lines.append("")
     lines.append("* inputs through kit buffers")
@@ -248,6 +262,8 @@ def split_checks(lines, edges, first, last):
     lines.append(f"let from = {first}*per")
     lines.append(f"let to = {last}*per")
     lines.append("meas tran vddp_min_v min v(xmacro.vddp) from=$&from to=$&to")
+    lines.append("meas tran vssa_max_v max v(xmacro.vssa) from=$&from to=$&to")
+    lines.append("let vssa_bounce_mv = vssa_max_v*1e3")
     lines.append("let split = 1")
     lines.append("compose split_edges values " + " ".join(str(n) for n in edges))
     lines.append("let index = 0")
@@ -270,9 +286,12 @@ def control_start(lines, stop_edges, saves):
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(saves))
     lines.append(f"let stop = {stop_edges}*per")
-    lines.append("* a 0.25 ns step ceiling: without one ngspice caps every step at tstep, and with 1 ns")
-    lines.append("* the Newton solve failed as vddp came up through 0.45 V at ff and sf")
-    lines.append("tran 100p $&stop 0 0.25n")
+    lines.append("* A 0.1 ns step ceiling. Without one ngspice caps every step at tstep, with 1 ns the")
+    lines.append("* Newton solve failed as vddp came up through 0.45 V at ff and sf, and with 0.25 ns")
+    lines.append("* the update blew up (timestep too small at node vdd) where the headers turn off in")
+    lines.append("* the sleep deck at sf and ff (542.2 ns) and where the sequencer's core leaves reset")
+    lines.append("* in the pattern deck at ss (18.3 ns).")
+    lines.append("tran 100p $&stop 0 0.1n")
     lines.append("rusage totiter traniter tranpoints trantime time")
     lines.append("let half = vsup/2")
 
@@ -284,6 +303,10 @@ def cell_contents(lines, words, low_only=False):
     cell at its metastable point, which no real array shows and which left the solver a
     perfectly balanced latch in each of 256 cells as vdda came up. With low_only, only the
     node that stores a zero is held, so the high node and vdda take their own DC levels.
+    It is tied to vssa by 1 uS that fades out over the first 10 ps of the transient, because an
+    .ic at 0 V would pin vssa to ground through the cell's pull-down. A switch broke the source
+    stepping of the operating point at sf, and a tie of 1 S left the matrix too wide in scale
+    for any stepping to converge at ss, where the array's nodes see picoamps.
     """
     for word, value in enumerate(words):
         for bit in range(BITS):
@@ -294,7 +317,8 @@ def cell_contents(lines, words, low_only=False):
             # pass through the top level that the deck includes.
             cell = f"xmacro.xcolumn{bit}.xcell{word}"
             if low_only:
-                lines.append(f".ic v({cell}_{'qb' if one else 'q'})=0")
+                low = f"{cell}_{'qb' if one else 'q'}"
+                lines.append(f"bhold{bit}_{word} {low} xmacro.vssa i=v({low},xmacro.vssa)*1u*max(0,1-time/10p)")
             else:
                 lines.append(f".ic v({cell}_q)={{{one}*{CLAMP_GUESS}*vdd}} v({cell}_qb)={{{1 - one}*{CLAMP_GUESS}*vdd}}")
     lines.append("")
@@ -310,11 +334,20 @@ def first_writes_inverted(schedule):
     return [start.get(word, checkerboard(word)) for word in range(WORDS)]
 
 
+def powered_periphery(lines):
+    lines.append("* vddp starts charged. In reset the headers are off, and at the cold corners the")
+    lines.append("* periphery's nodes then have no DC path, so the operating point of the pattern deck")
+    lines.append("* at ss did not converge by gmin or source stepping.")
+    lines.append(".ic v(xmacro.vddp)={vdd}")
+    lines.append("")
+
+
 def pattern_deck(path):
     schedule, (first, last) = pattern_schedule()
     lines = header("kouretainram pattern testbench", schedule)
     lines.append("* power-up contents: the inverse of the first data written to each word")
     cell_contents(lines, first_writes_inverted(schedule))
+    powered_periphery(lines)
     saves = ["clk", "i(vmacro)"] + [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
     lines.append("")
@@ -347,7 +380,8 @@ def access_deck(path):
     lines = header("kouretainram access testbench", schedule)
     lines.append("* power-up contents: the inverse of the first data written to each word")
     cell_contents(lines, first_writes_inverted(schedule))
-    saves = ["clk", "xmacro.vddp", "xmacro.sae", "xmacro.xcolumn0.bl", "xmacro.xcolumn0.blb"]
+    powered_periphery(lines)
+    saves = ["clk", "xmacro.vddp", "xmacro.vssa", "xmacro.sae", "xmacro.xcolumn0.bl", "xmacro.xcolumn0.blb"]
     saves += [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
     lines.append("")
@@ -360,6 +394,7 @@ def access_deck(path):
     lines.append('echo "errors = $&errors"')
     lines.append('echo "access_ns = $&access_ns"')
     lines.append('echo "vddp_min_v = $&vddp_min_v"')
+    lines.append('echo "vssa_bounce_mv = $&vssa_bounce_mv"')
     lines.append('echo "split_mv = $&split_mv"')
     lines.append(".endc")
     lines.append(".end")
@@ -371,10 +406,11 @@ def sleep_deck(path):
     lines = header("kouretainram sleep testbench", schedule)
     lines.append("* settled sleep state: the cells hold the checkerboard")
     lines.append("* A .nodeset lost the cells to their metastable point during gmin stepping, so the")
-    lines.append("* operating point holds the low node of each cell at ground with .ic and lets go at")
-    lines.append("* the start of the transient. The high nodes and vdda take their DC sleep levels.")
+    lines.append("* operating point ties the low node of each cell to vssa and lets go at the start of")
+    lines.append("* the transient. The high nodes, vdda and vssa take their DC sleep levels.")
     cell_contents(lines, [checkerboard(word) for word in range(WORDS)], low_only=True)
-    saves = ["clk", "sleep", "i(vmacro)", "xmacro.vddp", "xmacro.vdda"] + [f"dout{b}" for b in range(BITS)]
+    saves = ["clk", "sleep", "i(vmacro)", "xmacro.vddp", "xmacro.vdda", "xmacro.vssa", "xmacro.xcolumn0.bl"]
+    saves += [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
     lines.append("")
     lines.append("* settled window: current, rail levels and drift")
@@ -390,7 +426,13 @@ def sleep_deck(path):
     lines.append("let vddp_drift_mv_per_us = (vddp_end - vddp_start)*1e3/window_us")
     lines.append("let vdda_drift_mv_per_us = (vdda_end - vdda_start)*1e3/window_us")
     lines.append("let vdda_drift_abs_mv_per_us = abs(vdda_drift_mv_per_us)")
+    lines.append("meas tran vssa_start find v(xmacro.vssa) at=$&from")
+    lines.append("meas tran vssa_end find v(xmacro.vssa) at=$&to")
+    lines.append("meas tran bitline_sleep_v find v(xmacro.xcolumn0.bl) at=$&to")
+    lines.append("let vssa_drift_mv_per_us = (vssa_end - vssa_start)*1e3/window_us")
     lines.append("let vdda_sleep_v = vdda_end")
+    lines.append("let vssa_sleep_v = vssa_end")
+    lines.append("let retention_v = vdda_end - vssa_end")
     lines.append("")
     read_checks(lines, schedule.reads[:settled_reads], "errors_settled")
     read_checks(lines, schedule.reads[settled_reads:], "errors_written")
@@ -410,8 +452,8 @@ def sleep_deck(path):
     lines.append("let wake_ns = max(wake_settled_ns, wake_written_ns)")
     lines.append("")
     for name in ("errors_settled", "errors_written", "errors", "wake_settled_ns", "wake_written_ns", "wake_ns",
-                 "sleep_na", "vdda_sleep_v", "vddp_drift_mv_per_us", "vdda_drift_mv_per_us",
-                 "vdda_drift_abs_mv_per_us"):
+                 "sleep_na", "vdda_sleep_v", "vssa_sleep_v", "retention_v", "bitline_sleep_v",
+                 "vddp_drift_mv_per_us", "vdda_drift_mv_per_us", "vdda_drift_abs_mv_per_us", "vssa_drift_mv_per_us"):
         lines.append(f'echo "{name} = $&{name}"')
     lines.append(".endc")
     lines.append(".end")

@@ -141,7 +141,7 @@ def main():
     address = " ".join(f"addr{bit}" for bit in range(4))
     data = " ".join(f"din{bit}" for bit in range(BITS))
     registered = " ".join(f"ra{bit}" for bit in range(4)) + " " + " ".join(f"wd{bit}" for bit in range(BITS))
-    lines.append(f"xcontrol clk_gated ce we {address} {data} ready {registered} pre_n wl_en wen sae vdd 0 control")
+    lines.append(f"xcontrol clk_gated ce we {address} {data} ready {registered} pre_n wl_en wen sae soft_n vdd vdd 0 control")
     lines.append("")
     lines.append("* loads")
     for net in ["clk_gated", "wl_en"] + [f"ra{bit}" for bit in range(4)] + [f"wd{bit}" for bit in range(BITS)]:

@@ -101,7 +101,11 @@ def main():
         parameters = {"SOFT_CYCLES": soft, "MAIN_CYCLES": main_cycles}
         output = simulate("sequencer_tb", "tests/sequencer/sequencer_tb.sv", parameters, build, models, label)
         count = figure(output, "failures", label)
-        print(f"sequencer_tb with SOFT_CYCLES {soft} and MAIN_CYCLES {main_cycles}: {count} failures")
+        misses = re.findall(r"^known_misses = (\d+)$", output, flags=re.MULTILINE)
+        if len(misses) != 1:
+            fail(f"{label} printed {len(misses)} 'known_misses = N' lines, expected exactly one")
+        print(f"sequencer_tb with SOFT_CYCLES {soft} and MAIN_CYCLES {main_cycles}: {count} failures, "
+              f"{misses[0]} checks missed in the cases listed as known misses")
         failures += count
 
     output = simulate("reset_tb", "tests/sequencer/reset_tb.sv", {}, build, models, "reset_tb")

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -17,8 +18,8 @@ class CurveError(ValueError):
     pass
 
 
-def read_curve(path):
-    """Forced and response voltages of one transfer curve written by wrdata."""
+def read_curve(path, ground=0.0):
+    """Forced and response voltages of one transfer curve written by wrdata, swept up from ground."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -43,8 +44,8 @@ def read_curve(path):
         raise CurveError(f"{path}: response is not finite")
     if np.any(np.diff(forced) <= 0):
         raise CurveError(f"{path}: forced voltage does not rise at every step")
-    if abs(forced[0]) > 1e-9:
-        raise CurveError(f"{path}: sweep starts at {forced[0]:.4g} V, not at 0")
+    if abs(forced[0] - ground) > 1e-9:
+        raise CurveError(f"{path}: sweep starts at {forced[0]:.4g} V, not at {ground:.4g}")
 
     # a sweep cut short stops below the high level of its own response
     if forced[-1] < response.max() - COVERAGE_TOLERANCE:
@@ -123,9 +124,23 @@ def static_noise_margin(q_forced, qb_response, qb_forced, q_response):
     return min(lobe_squares(q_forced, qb_response, qb_forced, q_response))
 
 
+def hold_ground(folder):
+    """The array ground of the hold butterfly, as the deck in the run folder sets it."""
+    path = Path(folder) / "run.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CurveError(f"{path}: cannot read ({error.strerror})") from None
+    found = re.findall(r"^\.param hold_vssa\s*=\s*(\S+)\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1 or not _is_number(found[0]):
+        raise CurveError(f"{path}: expected one numeric '.param hold_vssa', found {found}")
+    return float(found[0])
+
+
 def butterfly_from_files(folder, name):
-    q_forced, qb_response = read_curve(Path(folder) / f"butterfly_{name}_q.dat")
-    qb_forced, q_response = read_curve(Path(folder) / f"butterfly_{name}_qb.dat")
+    ground = hold_ground(folder) if name == "hold" else 0.0
+    q_forced, qb_response = read_curve(Path(folder) / f"butterfly_{name}_q.dat", ground)
+    qb_forced, q_response = read_curve(Path(folder) / f"butterfly_{name}_qb.dat", ground)
     if q_forced.size != qb_forced.size or not np.allclose(q_forced, qb_forced, atol=1e-6):
         raise CurveError(f"{folder}: the two curves of butterfly {name} were swept over different points")
     return q_forced, qb_response, qb_forced, q_response

@@ -133,6 +133,19 @@ def test_missing_curve_is_refused():
         snm.butterfly_from_files(CASES / "garbled", "aged")
 
 
+def test_hold_without_its_ground_is_refused(tmp_path):
+    for path in (CASES / "good").glob("butterfly_*.dat"):
+        (tmp_path / path.name).write_text(path.read_text())
+    with pytest.raises(snm.CurveError, match="cannot read"):
+        snm.butterfly_from_files(tmp_path, "hold")
+    (tmp_path / "run.sp").write_text(".param hold_vdda = 0.5\n")
+    with pytest.raises(snm.CurveError, match="hold_vssa"):
+        snm.butterfly_from_files(tmp_path, "hold")
+    (tmp_path / "run.sp").write_text(".param hold_vssa = 0.2\n")
+    with pytest.raises(snm.CurveError, match="not at 0.2"):
+        snm.butterfly_from_files(tmp_path, "hold")
+
+
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run(

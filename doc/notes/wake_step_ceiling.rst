@@ -199,3 +199,22 @@ Sleep run at sf: the stop at header turn-off (2026-12-25)
    3f4ae23 took with 0.25 ns (91,664 against 79,343), while CI already needs more CPU time
    than it has (signoff/pending, ci_time). The 0.1 ns ceiling on every whole-macro run at
    every corner is the next attempt.
+
+Sleep run at ff with the sleeping sequencer (2026-12-26)
+   What failed. With the second sleep design (raised array ground, floating bitlines, the
+   sequencer's core on its own rail) the sleep run at ff stopped the same way: "Timestep too
+   small; time = 5.42194e-07, timestep = 3.125e-22: trouble with node vdd", after 38,479
+   iterations (signoff sim of the sleep bench at ff on a copy of the working tree, extracted
+   column). That is 2.2 ns after edge 81, where the written case turns the headers off and,
+   now, the shell turns the core's header off as well. The settled case had run and read back
+   first (0 errors, wake 34.42 ns, 283.1 nA over the settled window).
+
+   The pattern run at ss stopped the same way at 18.3 ns ("Timestep too small; time =
+   1.83188e-08 ... trouble with node vdd", 2,280 iterations), where the shell releases the
+   sequencer's core from reset after power-up and the core's reset net rises over about
+   0.8 ns. The same deck with a 0.1 ns ceiling ran past that point to 40 ns (3,900
+   iterations, ngspice outside CI, one run).
+
+   Fix. Every whole-macro deck (pattern, access, sleep, and the model bench's copy of the
+   access deck) now runs with a 0.1 ns step ceiling at every corner, the setting that ran
+   the sf sleep deck through before (section above).

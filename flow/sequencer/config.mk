@@ -15,9 +15,12 @@ export CORE_AREA = 17.5 17.5 82.5 82.5
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
-# Liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Liberty's fanout limit of 8 binds the clock tree too. The shell's isolation
+# gate on clk_gated makes the clock builder split the clock gate's net into
+# macro and register sinks, and its latency balancing between them then runs
+# out of memory, so sink insertion delays are left out.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -no_insertion_delay
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(SEQUENCER_DIR)/make_tracks.tcl

@@ -17,13 +17,25 @@ set_output_delay -clock clk -min 0.0 [get_ports {soft_n main_n iso ready}]
 # clk only blocks the latch's set, clear and force gates in the high phase, so
 # it is no clock for the latch. Left on, the clock tree builder follows it
 # around the cross-coupled pair and crashes.
-set_disable_timing -from A -to Y [get_cells {u_hold_set u_hold_clear u_hold_force}]
+set_disable_timing -from A -to Y [get_cells {u_core.u_hold_set u_core.u_hold_clear u_core.u_hold_force}]
 
 # The timer cuts the cross-coupled pair at these arcs on its own.
-set_disable_timing -from B -to Y [get_cells u_hold_n]
-set_disable_timing -from C -to Y [get_cells u_hold_set]
+set_disable_timing -from B -to Y [get_cells u_core.u_hold_n]
+set_disable_timing -from C -to Y [get_cells u_core.u_hold_set]
 
 # hold_n is timed against clk at u_clk_hold as a gating check. It can change
 # only while clk is low, because clk holds the set, clear and force gates off
 # in the high phase, so the check's hold side does not apply.
-set_false_path -hold -through [get_pins u_clk_hold/A]
+set_false_path -hold -through [get_pins u_core.u_clk_hold/A]
+
+# dormant and release latches of the shell
+# clk only opens their set gates in the low phase, as for the clock hold latch.
+set_disable_timing -from D -to Y [get_cells {u_dormant_set u_release_set}]
+
+# Each latch is cut at its feedback arc. The core's awake closes a loop from
+# the core's reset through the dormant latch back to the reset, so that set
+# input is cut too, and sleep entry is left untimed.
+set_disable_timing -from A1 -to Y [get_cells u_dormant]
+set_disable_timing -from A2 -to Y [get_cells u_dormant]
+set_disable_timing -from C -to Y [get_cells u_core_rst_n]
+set_disable_timing -from C -to Y [get_cells u_dormant_set]

@@ -14,10 +14,12 @@ file delete $::env(SLACK_SPEF)
 report_parasitic_annotation -report_unannotated
 
 # loops
-# The timer cuts every loop through the clock hold latch at an arc of its own
-# choosing. Stop unless each cut lies in the latch or in a gate that drives
-# only the latch, so that the clock path and the register paths stay whole.
-set latch {u_hold u_hold_n u_hold_set u_hold_clear u_hold_force}
+# The timer cuts every loop through the clock hold latch and the shell's
+# latches at an arc of its own choosing. Stop unless each cut lies in a latch
+# or in a gate that drives only latches, so that the clock path and the
+# register paths stay whole.
+set latch {u_core.u_hold u_core.u_hold_n u_core.u_hold_set u_core.u_hold_clear u_core.u_hold_force
+  u_dormant_set u_dormant_n u_dormant u_release_set u_core_rst_n u_core_reset}
 sta::with_output_to_variable edges { report_disabled_edges }
 puts $edges
 foreach line [split $edges "\n"] {
@@ -27,7 +29,7 @@ foreach line [split $edges "\n"] {
   set net [get_nets -of_objects $output]
   foreach pin [get_pins -of_objects $net -filter "direction == input"] {
     if {[get_name [get_cells -of_objects $pin]] ni $latch} {
-      error "loop cut at $instance $from $to reaches [get_full_name $pin] outside the clock hold latch"
+      error "loop cut at $instance $from $to reaches [get_full_name $pin] outside the latches"
     }
   }
 }

@@ -10,10 +10,10 @@ in a ready flag.
              vdd ─┬──────────────────────────────┬────────────────┐
                   │ power_header                 │                │
                   │ soft and main headers        │ array header   │
-                  │ decoupling on vddp           │ and clamp      │
-                vddp                            vdda              │
+                  │ decoupling on vddp           │ footer, clamps │
+                vddp                         vdda, vssa           │
  clk ─► clock gate ─► control ─ wl_en ─► row_decoder ─ wl[15:0] ─► 16 × column          sequencer
- ce, we, addr, din ─► registers,          (iso clamps)             (16 bitcells,        (always on)
+ ce, we, addr, din ─► registers,          (iso clamps)             (16 bitcells,        (shell on vdd)
                       inverter chain ─ pre_n, wen, sae ─────────►  precharge_write,     soft_n main_n
                                                                    sense_amp) ─ q ──►   iso ready
  sleep, rst_n ─────────────────────────────────────────────────────────────────────►   dout clamps ─► dout[15:0]
@@ -145,15 +145,24 @@ of a whole-macro run goes.
 
 | Block | File | Ports |
 |---|---|---|
-| bitcell | netlist/bitcell.spice | bl blb wl vdda vss |
+| bitcell | netlist/bitcell.spice | bl blb wl vdda vssa vss |
 | precharge_write | netlist/precharge_write.spice | bl blb pre_n wen din vddp vss |
 | sense_amp | netlist/sense_amp.spice | bl blb sae iso q vddp vss |
-| column | netlist/column.spice | wl0 ... wl15 pre_n wen din sae iso q vddp vdda vss |
+| column | netlist/column.spice | wl0 ... wl15 pre_n wen din sae iso q vddp vdda vssa vss |
 | row_decoder | netlist/row_decoder.spice | a0 ... a3 wl_en iso wl0 ... wl15 vddp vss |
-| control | netlist/control.spice | clk_gated ce we a0 ... a3 d0 ... d15 ready ra0 ... ra3 wd0 ... wd15 pre_n wl_en wen sae vddp vss |
-| power_header | netlist/power_header.spice | vdd vddp vdda soft_n main_n vss |
+| control | netlist/control.spice | clk_gated ce we a0 ... a3 d0 ... d15 ready ra0 ... ra3 wd0 ... wd15 pre_n wl_en wen sae soft_n vddp vdd vss |
+| power_header | netlist/power_header.spice | vdd vddp vdda vssa soft_n main_n vss |
 | sequencer | rtl/sequencer.sv, netlist/sequencer.spice | clk rst_n sleep soft_n main_n iso ready clk_gated vdd vss |
 | kouretainram | netlist/kouretainram.spice | clk ce we addr0 ... addr3 din0 ... din15 dout0 ... dout15 sleep rst_n ready vdd vss |
+
+The array has its own rail (vdda) and ground (vssa). In sleep the array header and the
+footer turn off with the main header, and two diode clamps hold vdda below vdd and vssa above
+vss, so the cells keep their data at a lower level and leak less. The last stages of pre_n and
+sae sit on vdd and hold the precharge and isolation devices off while vddp is down, so the
+bitlines float. The sequencer is a shell on vdd (dormant latch, the core's header, output
+isolation) around a core on its own rail (vdds) that is switched off in sleep, so clk drives
+only an unpowered block then. The design note "Sleep current, second design" gives the
+sleep current by branch.
 
 Estimated wire loads are kept in netlist/wire_loads.spice and are instanced at the level above
 each block. netlist/sequencer.spice is generated from rtl/sequencer.sv on the kit's standard cells
@@ -185,8 +194,14 @@ self-checking bench tests/sequencer/sequencer_tb.sv drives the model and compare
 outputs, clk_gated and dout with an expected model at every cycle: the checkerboard and its
 inverse, each edge of sleep entry and wake, a sleep request at each wake step, a wake request
 during entry, reset in every state, data kept through sleep and reset, and X on dout after an
-access with ready low. It runs at six legal pairs of soft and main cycle counts and prints
-failures. tests/sequencer/reset_tb.sv holds rst_n low with every other input unknown and then
+access with ready low, and the shell's cases: entry to dormant, the forced outputs while the
+core's reset is held, the edges from sleep falling to ready, and reset during sleep and during
+the core's rail-up. While the core's header is off, the testbench forces the core's state,
+clock hold and clock gate latch to X and releases them 2 ns after the header turns on, so a
+reset released before the rail is up leaves the core unknown. It runs at six legal pairs of
+soft and main cycle counts and prints failures. Two cases are known misses, run last and
+counted apart: sleep falling, or pulsing low, in the low phase of clk releases the core before
+its rail is up, so the datasheet asks sleep to fall in the high phase. tests/sequencer/reset_tb.sv holds rst_n low with every other input unknown and then
 toggling, and prints the number of outputs of the sequencer and the model that are X or Z after
 reset. Icarus 13 is needed, because Icarus 12 leaves the kit cells' timing-check nets undriven
 and the clock gate's output unknown.
@@ -196,8 +211,9 @@ flow/sequencer) takes rtl/sequencer.sv through the kit's stock OpenROAD-flow-scr
 detailed routing, repairing at the slow and fast corners, and prints the routing violations and
 the worst setup and hold slack after routing with each Liberty corner loaded alone and a 5%
 derate. The flow's `make lvs` fails as installed, so the script does not call it, and it stops
-before the finish step, so no GDS is written. The clock hold latch in the sequencer is a
-cross-coupled pair that the timer cuts, and the constraints say where.
+before the finish step, so no GDS is written. The clock hold latch and the shell's dormant and
+release latches are cross-coupled pairs that the timer cuts, and the constraints say where. The
+flow treats the sequencer as one block and does not model the core's rail or header.
 
 scripts/aging.py projects the aged read SNM: dVt = Kv t^0.25 + dv after equation (1) of "Analysis
 of SRAM Reliability under Combined Effect of NBTI, Process and Temperature Variations in
