@@ -13,3 +13,13 @@ corner"). With them the access bench at ss, 1.08 V and 100 C read without error 
 access 3.57 ns, signoff sim of the access bench on a copy of the tree with the column extracted,
 2026-12-25), so the shorter delay still covers the 0.05 ns at that corner. The pattern bench at
 every corner of the CI run checks the hold at the others (hold_errors).
+
+Behind the sleeping sequencer (2026-12-26)
+   With the sequencer split into a shell on vdd and a core on its own rail, clk_gated leaves
+   the core's clock gate and passes the shell's nand2 and inverter, and the core's rail
+   droops by up to 140 mV when its flops and clock gate switch. clk reached clk_gated 0.65 ns
+   after the clk pin at ss and 100 C. The access bench read 32 bits wrong there (signoff sim
+   on a copy of the working tree, extracted column): the first write after wake went to the
+   next cycle's word, because the input flops took the next cycle's inputs. The input delay
+   cells are dlygate4sd3 again, and the core's header went from 4/0.4 um to 8/0.3 um to cut
+   the droop. The same bench then read without error, with access 3.87 ns.
