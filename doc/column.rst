@@ -201,6 +201,12 @@ does), and the write still lands: the reads after it return the written value.
 With the control in the bench, whose write pulse is longer at ss, the write
 spare at ss was 0.30 (signoff run signoff/column.toml, 2026-12-24). The split in the macro, with the control at each corner, is in the README.
 
+With vssa on a track of its own the drawn cell is 0.5 um taller (116.6 um2). In the CI run of
+2026-12-26 on commit e07f89c the figures at tt, ff, sf and fs moved by a few percent (write spare
+0.39, 0.55, 0.16 and 0.23), and at ss the write spare fell to -0.26 and the write of a zero flipped
+back after the wordline fell, so the read after it returned a one (errors = 1, on
+signoff/pending).
+
 DRC (the kit's KLayout deck) and LVS pass for the column and for each of its
 three blocks. The whole run of signoff/column.toml is in the README's results.
 

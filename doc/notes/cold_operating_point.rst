@@ -26,4 +26,5 @@ Causes
 Fix
    The settled case ties each low node to vssa by 1 uS for the operating point only
    (scripts/gen_benches.py, cell_contents), and the pattern and access decks start with vddp
-   charged (powered_periphery). The CI run gives every corner.
+   charged (powered_periphery). In the CI run of 2026-12-26 on commit e07f89c the operating point
+   converged for every pattern, access and sleep run at every corner.
