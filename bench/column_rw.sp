@@ -33,7 +33,7 @@ xbdin din din_src vdd 0 sg13g2_buf_4
 xbaddr addr addr_src vdd 0 sg13g2_buf_1
 xbselect select select_src vdd 0 sg13g2_buf_1
 
-xcontrol clk_gated ce we addr addr addr addr din din din din din din din din din din din din din din din din ready ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 pre_n wl_en wen sae vdd 0 control
+xcontrol clk_gated ce we addr addr addr addr din din din din din din din din din din din din din din din din ready ra0 ra1 ra2 ra3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 pre_n wl_en wen sae 0 vdd vdd 0 control
 
 * wordline of row 0 in place of the row decoder
 xwordline wl0 wl_en select vdd 0 sg13g2_and2_1

@@ -50,7 +50,7 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | retention_level (project) | at least 0.26 V | 0.648 tt, 0.484 ss, 0.613 ff, 0.389 sf, 0.515 fs | all | extracted column | met |
 | vssa_bounce (project) | at most 30 mV | 24.7 mV | ss, 100 C | extracted column | met |
 | sleep_settled (project) | at most 10 mV/us | 0.52 tt, 0.49 ss, 0 ff, 0.51 sf, 0.0045 fs | all | extracted column | met |
-| column_typ (project) | 0 bits | 0 | tt | extracted column | met; the planted fault makes it miss |
+| column_typ (project) | 0 bits | 0 (signoff sim of column_rw at tt on a copy of the tree with the bench's control ports fixed, 2026-12-26; the CI run of e07f89c stopped this bench because it still gave control its old ports) | tt | extracted column | met; the planted fault makes it miss |
 | snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | schematic bitcell | met |
 | wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | schematic bitcell | met |
 | snm_hold_m4s_mv (project goal) | above 0 mV | 11.8 mV (worst: sf) (cell at 0.86 V supply, 0.60 V ground) | 5 corners, 200 samples | schematic bitcell | met |
