@@ -131,9 +131,11 @@ bench of `make pins` is not run by CI: its four runs (signoff sim on a copy of t
 a511995's deck, 2026-12-26) took about 31 minutes of CPU at ss and -20 C, where it stops, and
 about 40 minutes at each of the other three conditions.
 
-The CI run on commit e07f89c (8 cores) had taken 94 minutes of wall time when this section was
-written, with the pattern run at tt and 200 MHz, the planted faults, the aging projection and the
-datasheet still to come; its user CPU time was not read in this session. The whole-macro runs
+The CI run on commit e07f89c took 103 minutes of wall time and 600 minutes of user CPU time on
+eight cores (/usr/bin/time). It ended SIGNOFF OPEN for signoff/column.toml and SIGNOFF FAIL for
+signoff/kouretainram.toml, because bench/column_rw.sp still gave the control block its old ports:
+column_typ gave no value, so its planted fault could catch nothing. Commit 96390d6 fixes that
+bench. The other three planted faults were caught. The whole-macro runs
 alone took about 490 minutes of ngspice analysis time, against the aim of about 200 minutes of
 CPU for the whole sign-off run, so CI would not finish within 120 minutes on two cores. This is
 on signoff/pending (ci_time). The goals in the table above (snm_aged_m4s_mv, wm_m4s_mv,
