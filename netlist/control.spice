@@ -17,10 +17,10 @@ xdata_gate clock_data_gated clk_gated loading vddp vss sg13g2_lgcp_1
 xclock_data clock_data clock_data_gated vddp vss sg13g2_buf_4
 
 * input hold delay
-* Every input passes a delay cell before its flop. The clock reaches the flops about
-* 0.8 ns after the clk pin at ss and 100 C, through the sequencer's core on its own
-* rail and the shell's isolation gates, later than an input launched 0.5 ns after the
-* edge may change. The dlygate4sd1 cells that covered the earlier 0.55 ns let the flops
+* Every input passes a delay cell before its flop. clk_gated follows the clk pin by
+* 0.65 ns at ss and 100 C (access deck on a copy of the tree, extracted column), through
+* the sequencer's core on its own rail and the shell's isolation gates, and the clock
+* buffers come after it, later than an input launched 0.5 ns after the edge may change. The dlygate4sd1 cells that covered the earlier 0.55 ns let the flops
 * take the next cycle's inputs behind the new sequencer, so the sd3 cells are back.
 xhold_ce ce_held ce vddp vss sg13g2_dlygate4sd3_1
 xhold_we we_held we vddp vss sg13g2_dlygate4sd3_1
@@ -125,22 +125,27 @@ xpre_gate pre_gate_n clock_time wl_late wen vddp vss sg13g2_nor3_1
 
 * last stages on vdd
 * While vddp is off (soft_n high) these hold sae and pre_n at vdd, so the isolation
-* and precharge devices are off and the bitlines float at the array ground. They
+* and precharge devices are off and the bitlines float between ground and vssa. They
 * follow soft_n, not iso: iso stays high for two cycles of wake with vddp up, and a
 * sae held high then would fire the sense latches into their output latches.
 * long pmos: soft_n is high in sleep, so this pmos leaks
 xawake_p awake soft_n vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+* minimum nmos: awake falls only at sleep entry
 xawake_n awake soft_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 * 6u pull-up: 16 latch tails and isolation gates, about 150 fF, as the buf_8 it replaces
 xsae_p sae sae_gate_n vdd vdd sg13_lv_pmos w=6u l=0.13u
+* 0.5u: only holds sae high while vddp is off
 xsae_awake_p sae awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* 4u stack: ends sae in the low phase; wider stacks leak more in sleep
 xsae_n sae sae_gate_n sae_stack vss sg13_lv_nmos w=4u l=0.13u
 * awake at the foot: the other gate sits at vddp's sleep level, and the off foot then
 * sees a small drain voltage
 xsae_awake_n sae_stack awake vss vss sg13_lv_nmos w=4u l=0.13u
 * 6u pull-up: 48 precharge gates, about 70 fF, ends the precharge at the clock edge
 xpre_p pre_n pre_gate_n vdd vdd sg13_lv_pmos w=6u l=0.13u
+* 0.5u: only holds pre_n high while vddp is off
 xpre_awake_p pre_n awake vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* 4u stack: starts the precharge within the low phase at 200 MHz
 xpre_n pre_n pre_gate_n pre_stack vss sg13_lv_nmos w=4u l=0.13u
 xpre_awake_n pre_stack awake vss vss sg13_lv_nmos w=4u l=0.13u
 .ends

@@ -33,11 +33,12 @@ xfooter2 vssa footer_on vss vss sg13_lv_nmos w=8u l=0.13u
 * footer driver on vdd
 * main_n is high in sleep, so the long pmos is the one that leaks
 xfooter_p footer_on main_n vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+* minimum nmos: the footer turns off only at sleep entry
 xfooter_n footer_on main_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * ground clamp
 * Two diodes in series: vssa rises to about 0.5 v at ff 100 c, where the array leaks
-* about 130 na against 195 na over one diode at 0.28 v. A single diode cannot be made
+* about 146 na against 195 na over one diode at 0.28 v (operating points at ff). A single diode cannot be made
 * weaker, because a narrower or longer device leaks more in this kit.
 xground_clamp1 vssa vssa ground_clamp vss sg13_lv_nmos w=0.3u l=0.13u
 xground_clamp2 ground_clamp ground_clamp vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -45,9 +45,10 @@ Split at ff
    leak 40 nA more, 285.4 nA in all in the operating point against 277.7 nA.
 
 Levels
-   Operating points of the sleep state at each corner (same copy, clk low): vdda 1.147 V at
-   ff, 0.892 V at fs; vssa 0.535 V at ff, 0.570 V at sf. The bitlines float at 0.11 V at ff,
-   one weak junction above vddp's n-well, and near vssa at the cold corners.
+   At the end of the settled window in the CI run of 2026-12-26 on commit e07f89c (sleep bench,
+   extracted column): vdda 1.147 V at ff and 0.892 V at fs, the lowest; vssa 0.535 V at ff and
+   0.571 V at sf, the highest. The bitlines float at 0.11 V at ff, one weak junction above
+   vddp's n-well, and at 0.45 V at ss, near vssa.
 
 Options not taken
    A second diode in the ground clamp, in place of one, took the array from 195 to 135 nA at
