@@ -44,10 +44,11 @@ column_layout:
 	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/draw_column.tcl < /dev/null
 
 column: column_layout
-	signoff extract signoff/column.toml column bitcell precharge_write sense_amp
+	signoff extract signoff/column.toml column precharge_write sense_amp
 	signoff sim signoff/column.toml column_rw --corner $(CORNERS) -j 2
 	signoff sim signoff/column.toml sa_offset --corner tt
 	$${PYTHON_EXE:-python3} scripts/plot_column.py build/column/column.gds column doc/column_layout.png 2000
+	$${PYTHON_EXE:-python3} scripts/plot_column.py build/column/column.gds bitcell doc/bitcell_layout.png 500
 
 # a full sign-off run leaves the 200-sample snm runs in build/signoff; without one,
 # the corners are run here first

@@ -321,3 +321,53 @@ outside CI, and single-device runs at ff.
        before sleep falls, which also covers a clock that stops in sleep; the settled case
        keeps clk running for sleep_na. The sequencer's core is unpowered in sleep.
      - README run times; ci_time on signoff/pending with its figures
+
+Review of the drawn column
+--------------------------
+
+Rows C1 to C3 are findings on the first drawn column, read from the GDS that ``make
+column_layout`` drew at commit 3f4ae23 (cell sizes measured with KLayout), from the
+column's extraction notes and from the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The six devices of a cell stood in one row, each on its own diffusion, and every net
+       had a Metal2 track of its own in a channel, joined across channels by Metal3 spines.
+       That is a per-net channel router, and the cell was 15.5 by 7.0 um, seven times the
+       area of its devices.
+     - serious
+     - The bitcell is placed by hand from the kit's generators: two nmos rows and two pmos
+       rows, the q half turned about the cell centre to give the qb half, each cell
+       mirrored from its neighbour so the bitline, vssa and vdda contacts on its edges are
+       shared, and tap slices after every eight cells. The cell is 1.36 by 4.62 um
+       (6.28 um2).
+     - the column's DRC and LVS in signoff/column.toml; cell size in doc/column.rst
+   * - C2
+     - Each bitline carried 29.6 fF (bl) and 25.3 fF (blb) of wiring against the 6 fF
+       estimate, with different neighbours for bl and blb. Power at tt was 0.652 mW
+       against at most 0.6 mW, access 3.58 ns at ss and 100 C against 2.88 ns on the
+       schematic, and the extracted sense amplifier had a systematic offset of 14.4 mV
+       at ss.
+     - serious
+     - bl and blb run on Metal2 along the column, point-symmetric in the cell, each
+       beside a vssa rail and the wordline pads; the column is 44 um long instead of
+       179 um.
+     - bitline wiring in doc/column.rst (signoff extract); power, access and pattern
+       rows in the CI run
+   * - C3
+     - The sense amplifier was 19.4 by 52.6 um and set the column's width, so sixteen
+       columns would make a row about 310 um long, and the wordlines and control lines
+       would carry far more than their estimates.
+     - moderate
+     - precharge_write and sense_amp are drawn at the cell's pitch of 4.62 um, as long
+       as they need, with bl and blb on the same Metal2 rails through them and the
+       control lines across the column on Metal3.
+     - the column's DRC and LVS; column size in doc/column.rst

@@ -16,9 +16,7 @@ layers = [
 layout = db.Layout()
 layout.read(source)
 
-# the column is tall and narrow, so it is shown lying down with the sense amplifier on the right
-shown = layout.create_cell(f"{cell}_shown")
-shown.insert(db.CellInstArray(layout.cell(cell).cell_index(), db.Trans(db.Trans.R90)))
+shown = layout.cell(cell)
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
