@@ -284,40 +284,41 @@ proc draw_precharge_write {} {
 
 # sense amplifier
 # The bl half is drawn below the centre line and mirrored above it for the blb
-# half; the two cross over in the gap after the pmos well. The set, reset,
-# latch and output gates stand on the right in three rows, nmos below and above
-# one shared pmos row.
+# half, and the two cross over in the gap after the pmos well. The set, reset,
+# latch and output gates stand on the right in three rows, nmos below and
+# above one pmos row that both share.
 proc draw_sense_amp {} {
     global pitch y_bl y_blb y_vss y_vddp drawing
     set drawing sense_amp
     load sense_amp -silent
     set width 26.81
 
-    # devices of both halves: isolation, latch pmos, its dummy, nmos dummy, input pair
-    foreach {type w l x y options} {
-        pmos 1 0.13 1.255 0.97 {}   pmos 1 0.3 1.85 0.97 {}   pmos 1 0.3 2.53 0.97 {}
-        nmos 1 0.25 5.62 0.97 {nf 4}   nmos 1 0.25 8.65 0.97 {nf 4}
+    # devices of both halves
+    foreach {type w l x options} {
+        pmos 1 0.13 1.255 {}   pmos 1 0.3 1.85 {}   pmos 1 0.3 2.53 {}   nmos 1 0.25 5.62 {nf 4}   nmos 1 0.25 8.65 {nf 4}
     } {
-        device $type $w $l $x $y $options
-        device $type $w $l $x [expr {$pitch - $y}] $options
+        device $type $w $l $x 0.97 $options
+        device $type $w $l $x 3.65 $options
     }
-    # tail, sense inverters, set and reset, latch, output
-    foreach {type w l x y options} {
-        nmos 1 0.13 10.675 0.97 {nf 3}
-        nmos 1 0.13 12.555 0.89 {}   pmos 0.6 0.13 12.555 2.31 {}   nmos 1 0.13 15.775 3.73 {}   pmos 0.6 0.13 15.775 2.31 {}
-        nmos 1 0.13 13.575 0.89 {}   nmos 1 0.13 14.085 0.89 {}   pmos 0.4 0.13 13.575 2.31 {}   pmos 0.4 0.13 14.085 2.31 {}
-        nmos 1 0.13 16.795 3.73 {}   nmos 1 0.13 17.305 3.73 {}   pmos 0.4 0.13 16.795 2.31 {}   pmos 0.4 0.13 17.305 2.31 {}
-        nmos 0.8 0.13 18.325 0.99 {}   nmos 0.8 0.13 18.835 0.99 {}   nmos 0.8 0.13 19.345 0.99 {}
-        nmos 0.8 0.13 19.855 3.63 {}   nmos 0.8 0.13 20.365 3.63 {}
-        pmos 0.6 0.13 18.325 2.31 {}   pmos 0.6 0.13 18.835 2.31 {}   pmos 0.6 0.13 19.345 2.31 {}
-        pmos 0.6 0.13 19.855 2.31 {}   pmos 0.6 0.13 20.365 2.31 {}
-        nmos 0.3 0.13 21.385 1.24 {}   pmos 0.3 0.13 21.385 2.31 {}
-        nmos 0.5 0.13 22.405 1.14 {}   pmos 0.5 0.13 22.66 2.31 {nf 2}
-        nmos 0.3 0.13 24.7 1.24 {nf 4}   pmos 0.6 0.13 24.7 2.31 {nf 4}
-    } { device $type $w $l $x $y $options }
+    # tail and logic, by row and size
+    foreach {type w l y options xs} {
+        nmos 1 0.13 0.97 {nf 3} {10.675}
+        nmos 1 0.13 0.89 {} {12.555 13.575 14.085}
+        nmos 1 0.13 3.73 {} {15.775 16.795 17.305}
+        nmos 0.8 0.13 0.99 {} {18.325 18.835 19.345}
+        nmos 0.8 0.13 3.63 {} {19.855 20.365}
+        nmos 0.3 0.13 1.24 {} {21.385}
+        nmos 0.5 0.13 1.14 {} {22.405}
+        nmos 0.3 0.13 1.24 {nf 4} {24.70}
+        pmos 0.6 0.13 2.31 {} {12.555 15.775 18.325 18.835 19.345 19.855 20.365}
+        pmos 0.4 0.13 2.31 {} {13.575 14.085 16.795 17.305}
+        pmos 0.3 0.13 2.31 {} {21.385}
+        pmos 0.5 0.13 2.31 {nf 2} {22.66}
+        pmos 0.6 0.13 2.31 {nf 4} {24.70}
+    } { foreach x $xs { device $type $w $l $x $y $options } }
 
-    # lower half wiring, drawn again mirrored: gates up to the cross-coupled
-    # straps, vddp, sense and tail straps
+    # lower half, drawn again mirrored: gates up to the cross-coupled straps,
+    # vddp, sense, dummy and tail straps
     foreach {layer x1 y1 x2 y2} {
         poly 1.19 1.47 1.32 2.31   poly 1.70 1.47 2.00 2.21   poly 1.70 2.08 9.72 2.21   poly 4.55 1.54 6.69 1.88
         poly 7.58 1.47 7.83 2.21   poly 8.21 1.47 8.46 2.21   poly 8.84 1.47 9.09 2.21   poly 9.47 1.47 9.72 2.21
@@ -329,13 +330,9 @@ proc draw_sense_amp {} {
         rect $layer $x1 $y1 $x2 $y2
         rect $layer $x1 [expr {$pitch - $y2}] $x2 [expr {$pitch - $y1}]
     }
-    foreach {x y} {2.53 1.73 5.62 1.73} {
-        poly_contact $x $y
-        poly_contact $x [expr {$pitch - $y}]
-    }
-    foreach {x y} {1.00 0.70 5.62 1.19} {
-        via1 $x $y
-        via1 $x [expr {$pitch - $y}]
+    foreach {what x y} {poly_contact 2.53 1.73   poly_contact 5.62 1.73   via1 1.00 0.70   via1 5.62 1.19} {
+        $what $x $y
+        $what $x [expr {$pitch - $y}]
     }
 
     # dummy straps to vss, the lower one beside xmnlat
@@ -344,26 +341,23 @@ proc draw_sense_amp {} {
         {6.12 3.28 7.01 3.58}
     } { rect m1 {*}$box }
 
-    # gates: crossover stubs, tail, then the logic columns and their straps
+    # gates
     foreach box {
         {3.21 1.60 3.51 2.21} {3.81 2.41 4.11 3.02}
         {10.10 1.47 10.23 2.46} {10.61 1.47 10.74 2.46} {11.12 1.47 11.25 2.46} {10.10 2.16 11.25 2.46}
-        {14.02 2.60 14.15 2.80} {17.24 1.85 17.37 2.00} {20.98 1.60 21.45 1.90}
-        {22.34 2.72 22.98 3.02} {23.87 2.72 25.53 3.02}
+        {14.02 2.60 14.15 2.80} {17.24 1.85 17.37 2.00} {20.98 1.60 21.45 1.90} {22.34 2.72 22.98 3.02} {23.87 2.72 25.53 3.02}
     } { rect poly {*}$box }
-    foreach x {12.555 13.575 14.085 18.325 18.835 19.345 21.385 22.405 23.935 24.445 24.955 25.465} {
-        rect poly [expr {$x - 0.065}] 1.39 [expr {$x + 0.065}] 2.16
-    }
-    foreach x {15.775 16.795 17.305 19.855 20.365} {
-        rect poly [expr {$x - 0.065}] 2.46 [expr {$x + 0.065}] 3.23
-    }
+    foreach {y1 y2 xs} {
+        1.39 2.16 {12.555 13.575 14.085 18.325 18.835 19.345 21.385 22.405 23.935 24.445 24.955 25.465}
+        2.46 3.23 {15.775 16.795 17.305 19.855 20.365}
+    } { foreach x $xs { rect poly [expr {$x - 0.065}] $y1 [expr {$x + 0.065}] $y2 } }
     foreach {x y} {
         1.255 2.31 3.36 1.75 3.96 2.87 10.42 2.31
         12.395 1.75 13.415 1.75 14.085 2.87 15.615 2.87 16.635 2.87 17.305 1.75 18.325 0.37
         18.835 2.87 19.345 0.37 19.855 4.26 20.365 1.75 21.13 1.75 22.245 2.87 24.19 2.87
     } { poly_contact $x $y }
 
-    # vss join, vddp, sense, senseb, sae and tail across the pair
+    # vss join, vddp, sae, sense, senseb, tail
     foreach box {
         {0.22 1.04 0.38 3.58} {0.62 1.58 0.88 3.04} {1.105 2.23 11.94 2.39}
         {1.38 0.12 11.94 0.28} {3.88 0.12 4.04 1.90} {1.38 4.34 15.18 4.50} {3.28 2.72 3.44 4.50}
@@ -376,37 +370,34 @@ proc draw_sense_amp {} {
         {13.70 1.67 14.47 1.83} {13.70 1.67 13.96 2.18} {14.21 0.12 14.47 1.83} {14.21 0.12 18.455 0.28} {18.195 0.12 18.455 0.45}
         {11.78 2.23 11.94 2.95} {11.78 2.79 14.84 2.95} {14.68 1.67 14.84 2.95} {14.68 1.67 17.435 1.83}
         {15.02 2.79 15.18 4.50} {15.02 2.79 15.695 2.95} {15.535 2.74 15.695 3.00}
-        {15.9 2.54 16.16 3.30} {15.9 2.79 16.715 2.95} {16.555 2.74 16.715 3.00}
+        {15.90 2.54 16.16 3.30} {15.90 2.79 16.715 2.95} {16.555 2.74 16.715 3.00}
         {16.92 2.79 17.69 2.95} {16.92 2.44 17.18 2.95} {17.43 2.79 17.69 4.50} {17.43 4.34 19.985 4.50} {19.725 4.18 19.985 4.50}
-        {17.94 1.32 18.2 2.08} {18.96 1.67 19.22 2.08} {17.94 1.67 20.495 1.83}
+        {17.94 1.32 18.20 2.08} {18.96 1.67 19.22 2.08} {17.94 1.67 20.495 1.83}
         {18.705 2.79 22.325 2.95} {19.47 2.79 19.73 3.30} {19.98 2.54 20.24 2.95} {22.165 2.74 22.325 3.00}
         {19.215 0.12 21.77 0.28} {19.215 0.12 19.475 0.45} {21.51 0.12 21.77 2.39}
         {22.53 1.32 22.79 2.95} {22.53 2.79 24.32 2.95}
         {24.06 1.32 24.32 2.08} {25.08 1.32 25.34 2.08} {24.06 1.67 25.34 1.83}
     } { rect m1 {*}$box }
 
-    # rails and taps
+    # rails, taps and well
     foreach {x y} {
-        0.30 1.19 0.30 3.43 10.42 1.19 11.44 1.19 12.30 1.19 13.32 1.19 19.6 1.19 21.13 1.19
-        22.15 1.19 23.68 1.19 24.7 1.19 25.72 1.19 10.93 3.43 15.52 3.43 16.54 3.43 20.62 3.43
+        0.30 1.19 0.30 3.43 10.42 1.19 11.44 1.19 12.30 1.19 13.32 1.19 19.60 1.19 21.13 1.19
+        22.15 1.19 23.68 1.19 24.70 1.19 25.72 1.19 10.93 3.43 15.52 3.43 16.54 3.43 20.62 3.43
         0.75 2.31 12.30 2.31 13.32 2.31 14.34 2.31 15.52 2.31 16.54 2.31 17.56 2.31 18.58 2.31
-        19.6 2.31 20.62 2.31 21.13 2.31 22.15 2.31 23.17 2.31 23.68 2.31 24.7 2.31 25.72 2.31 26.27 2.31
+        19.60 2.31 20.62 2.31 21.13 2.31 22.15 2.31 23.17 2.31 23.68 2.31 24.70 2.31 25.72 2.31 26.27 2.31
     } { via1 $x $y }
     tap ntap 0.75 2.31
     tap ptap 10.93 3.43
     tap ntap 26.27 2.31
     rect nwell 0.25 0.16 3.33 4.46
     rect nwell 11.84 1.70 26.69 2.92
-    rect m2 0 [expr {$y_bl - 0.105}] 1.16 [expr {$y_bl + 0.105}]
-    rect m2 0 [expr {$y_blb - 0.105}] 1.16 [expr {$y_blb + 0.105}]
+    foreach y [list $y_bl $y_blb] { rect m2 0 [expr {$y - 0.105}] 1.16 [expr {$y + 0.105}] }
     foreach y [concat $y_vss $y_vddp] { rect m2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}] }
 
-    # crossover, tail and port lines on metal3
-    foreach {x y} {3.36 1.75 3.36 2.87 3.96 1.75 3.96 2.87 8.65 1.75 8.65 2.87 11.86 2.87 21.13 1.75 24.7 1.75} {
-        stack $x $y
-    }
+    # crossover, tail and port lines
+    foreach {x y} {3.36 1.75 3.36 2.87 3.96 1.75 3.96 2.87 8.65 1.75 8.65 2.87 11.86 2.87 21.13 1.75 24.70 1.75} { stack $x $y }
     foreach x {3.36 3.96 8.65} { rect m3 [expr {$x - 0.105}] 1.60 [expr {$x + 0.105}] 3.02 }
-    foreach {name x} {sae 11.86 iso 21.13 q 24.7} {
+    foreach {name x} {sae 11.86 iso 21.13 q 24.70} {
         rect m3 [expr {$x - 0.105}] 0 [expr {$x + 0.105}] $pitch
         pin $name m3 $x [expr {$pitch / 2}]
     }
