@@ -14,7 +14,7 @@ set cell_x 1.36
 set pitch 4.62
 set y_bl 0.70
 set y_blb 3.92
-set y_vssa {1.19 3.43}
+set y_vssa {1.22 3.40}
 set y_vdda {1.72 2.90}
 # periphery rails
 set y_vss {1.19 3.43}
@@ -51,9 +51,14 @@ proc via1 {x y {along x}} {
     around via1 $x $y 0.1 0.1
 }
 proc via2 {x y} {
-    around m2 $x $y 0.105 0.15
+    around m2 $x $y 0.15 0.105
     around m3 $x $y 0.105 0.15
     around via2 $x $y 0.1 0.1
+}
+proc via3 {x y} {
+    around m3 $x $y 0.105 0.15
+    around m4 $x $y 0.105 0.15
+    around via3 $x $y 0.1 0.1
 }
 proc stack {x y} {
     via1 $x $y
@@ -112,9 +117,7 @@ proc pins_of {cell} {
     select top cell
     select area
     set found {}
-    foreach text [setlabel text] place [setlabel box] layer [setlabel layer] {
-        lappend found $text [lindex $place 0] [lindex $place 1] $layer
-    }
+    foreach text [setlabel text] place [setlabel box] { dict set found $text [lrange $place 0 1] }
     select clear
     return $found
 }
@@ -152,8 +155,8 @@ proc half_cell {} {
     rect poly 0.84 $y_q 1.14 [expr {$pitch - $y_p - 0.2}]
 
     # vssa and vdda to their rails, bl at its contact
-    rect m1 -0.15 [expr {$y_n - 0.18}] 0.15 [expr {$y_vssa1 + 0.16}]
-    via1 0 $y_vssa1 y
+    rect m1 -0.15 [expr {$y_n - 0.18}] 0.15 [expr {$y_vssa1 + 0.15}]
+    via1 0 $y_vssa1
     via1 0 $y_p y
     via1 $cell_x $y_n
 
@@ -178,7 +181,8 @@ proc draw_bitcell {} {
     # nwell over both pull-ups, rails and wordline across the cell
     rect nwell 0 [expr {[lindex $y_vdda 0] - 0.46}] $cell_x [expr {[lindex $y_vdda 1] + 0.46}]
     foreach y [list $y_bl $y_blb] { rect m2 0 [expr {$y - 0.105}] $cell_x [expr {$y + 0.105}] }
-    foreach y [concat $y_vssa $y_vdda] { rect m2 0 [expr {$y - 0.15}] $cell_x [expr {$y + 0.15}] }
+    foreach y $y_vssa { rect m2 0 [expr {$y - 0.105}] $cell_x [expr {$y + 0.105}] }
+    foreach y $y_vdda { rect m2 0 [expr {$y - 0.15}] $cell_x [expr {$y + 0.15}] }
     rect m3 0.575 0 0.785 $pitch
 
     pin bl m2 0.3 $y_bl
@@ -206,7 +210,8 @@ proc draw_tap {} {
 
     rect nwell 0 [expr {[lindex $y_vdda 0] - 0.46}] $cell_x [expr {[lindex $y_vdda 1] + 0.46}]
     foreach y [list $y_bl $y_blb] { rect m2 0 [expr {$y - 0.105}] $cell_x [expr {$y + 0.105}] }
-    foreach y [concat $y_vssa $y_vdda] { rect m2 0 [expr {$y - 0.15}] $cell_x [expr {$y + 0.15}] }
+    foreach y $y_vssa { rect m2 0 [expr {$y - 0.105}] $cell_x [expr {$y + 0.105}] }
+    foreach y $y_vdda { rect m2 0 [expr {$y - 0.15}] $cell_x [expr {$y + 0.15}] }
     rect m3 [expr {$middle - 0.105}] 0 [expr {$middle + 0.105}] $pitch
     # vssa rails joined on metal3 beside the vss line
     set x_vssa [expr {$middle - 0.42}]
@@ -419,10 +424,12 @@ proc place {cell x {orientation 0}} {
     getcell $cell $orientation child 0 0
 }
 load column -silent
+set taps {}
 set x 0
 for {set word 0} {$word < 16} {incr word} {
     if {$word % 8 == 0} {
         place column_tap $x
+        lappend taps [expr {$x + $cell_x / 2}]
         set x [expr {$x + $cell_x}]
     }
     place bitcell [expr {$word % 2 ? $x + $cell_x : $x}] [expr {$word % 2 ? "h" : "0"}]
@@ -430,6 +437,7 @@ for {set word 0} {$word < 16} {incr word} {
     set x [expr {$x + $cell_x}]
 }
 place column_tap $x
+lappend taps [expr {$x + $cell_x / 2}]
 set x [expr {$x + $cell_x}]
 set array_end $x
 
@@ -444,14 +452,25 @@ foreach cell $periphery {
     load column -silent
     place $cell $x
     identify x$cell
-    foreach {name px py layer} $labels {
-        if {$name in {pre_n wen din sae iso q vddp}} { pin $name $layer [expr {$x + $px}] $py }
+    dict for {name place} $labels {
+        lassign $place px py
+        if {$name in {pre_n wen din sae iso q}} { pin $name m3 [expr {$x + $px}] $py }
+        if {$name eq "vddp"} { pin $name m2 [expr {$x + $px}] $py }
     }
     load $cell -silent
     select top cell
     set x [expr {$x + [lindex [box values] 2]}]
     load column -silent
 }
+
+# the taps' vss lines and the periphery's vss rail joined on Metal4
+set y_strap [lindex $y_vss 0]
+set x_strap [expr {$array_end + 1.0}]
+foreach x_tap $taps { via3 $x_tap $y_strap }
+via2 $x_strap $y_strap
+via3 $x_strap $y_strap
+around m3 $x_strap $y_strap 0.19 0.19
+rect m4 [expr {[lindex $taps 0] - 0.15}] [expr {$y_strap - 0.15}] [expr {$x_strap + 0.15}] [expr {$y_strap + 0.15}]
 
 # ports on the array
 for {set word 0} {$word < 16} {incr word} {
