@@ -17,6 +17,8 @@ column_rw on the drawn column alone: write 0, write 1, read, read, write 0, read
 
 .include netlist/wire_loads.spice
 .include netlist/column.spice
+* the other columns' row 0 cells; the bitcell is drawn only inside the column
+.include netlist/bitcell.spice
 
 .param clock_mhz=150
 .param period={1u/clock_mhz}

@@ -7,115 +7,153 @@ kit's device generators (sg13g2::sg13_lv_nmos and sg13g2::sg13_lv_pmos), with
 the sizes of the netlists. ``make column`` draws it into build/column/ (GDS and
 .mag), extracts it with ``signoff extract`` (capacitance only), reruns
 column_rw at every corner and sa_offset at tt on the extracted netlists, and
-redraws the figure below. signoff/column.toml judges DRC, LVS and column_rw on
+redraws the figures below. signoff/column.toml judges DRC, LVS and column_rw on
 the layout.
 
 .. figure:: column_layout.png
 
-   The column as drawn by ``make column``, lying down: cell 15 on the left, the
-   sense amplifier on the right (layout, not extracted).
+   The column as drawn by ``make column``: tap slices and cells 0 to 15 on the
+   left, then precharge_write and sense_amp (layout, not extracted).
+
+.. figure:: bitcell_layout.png
+
+   One bitcell, bl at the bottom and blb at the top (layout, not extracted).
 
 Floorplan
 ---------
 
-The column is 19.4 um wide and 179.0 um tall. From the bottom, the blocks are:
+The column lies along x, 58.15 um long and 4.62 um high. The height is the
+column pitch, and every block has it. bl and blb run along the column on
+Metal2, and the wordlines and control lines cross it on Metal3, as they would
+cross all sixteen columns of the macro.
 
 .. list-table::
    :header-rows: 1
 
-   * - Instance
+   * - Block
      - Cell
-     - Height (um)
-   * - xsense_amp
-     - sense_amp
-     - 52.6
+     - From x (um)
+     - Length (um)
+   * - tap slice, cells 0 to 7, tap slice, cells 8 to 15, tap slice
+     - column_tap, bitcell
+     - 0
+     - 25.84
    * - xprecharge_write
      - precharge_write
-     - 14.1
-   * - xcell0 to xcell15
-     - bitcell
-     - 7.0 each
+     - 26.54
+     - 4.80
+   * - xsense_amp
+     - sense_amp
+     - 31.34
+     - 26.81
 
-Each block is a cell of its own in the GDS and is judged on its own too. Its
-devices stand in rows. Above each row runs a channel of Metal2 tracks for the
-gates, and below it a channel for sources, drains and taps, one track for each
-net. Metal1 stubs run straight from each terminal to the track of its net.
-Every pmos row has its own nwell and nwell tap, and every nmos row a substrate
-tap. A net that reaches more than one channel gets a vertical Metal3 spine,
-placed over one of its own terminals or, for a port, left of the devices.
+The 0.7 um gap after the last tap slice keeps the array's nwell, on vdda, and
+its vssa rails clear of the periphery's nwell and vss rails.
 
-bl, blb and the rails run on Metal3 spines right of the devices, at fixed
-places that every block shares, so they join across the blocks:
+Bitcell
+-------
+
+The bitcell is 1.36 by 4.62 um (6.28 um2). From the bottom it holds the q
+half's nmos row (vssa contact, pull-down, q, access device, bl contact), the
+q half's pull-up, the qb half's pull-up and the qb half's nmos row. The qb half
+is the q half turned by 180 degrees about the cell centre. The pull-down and the
+access device of a half share one diffusion, narrowed at q to the access
+device's width. The gate of each inverter runs straight from its pull-down to
+its pull-up and on into the gap between the two pmos rows, where a poly contact
+joins it to the other half's storage node on Metal1.
+
+Each cell is mirrored from its neighbour, so the contacts on its two edges
+(bl, vssa and vdda on one side, blb, vssa and vdda on the other) are shared by
+two cells. A tap slice of the same size stands before cell 0, after cell 7 and
+after cell 15: a substrate tap under each nmos row, tied to a vss line on
+Metal3, and a well tap between the pmos rows, tied to both vdda rails. The
+slice also joins the two vssa rails on Metal3. A Metal4 strap over the vss rail
+row joins the slices' vss lines to the periphery's vss rail.
+
+The bitcell has no taps of its own, so the kit's latch-up rules hold for it
+only inside the column. It is judged there: signoff/column.toml lists it with
+no layout, and its DRC and LVS are those of the column.
+
+Rails and lines
+---------------
 
 .. list-table::
    :header-rows: 1
 
-   * - Spine
-     - Offset from the devices' right edge (um)
-     - Length
+   * - Net
+     - Layer
+     - Centre y (um)
+     - Width (um)
+     - Extent
    * - bl
-     - 0.6
-     - from the sense amplifier's isolation row to the top
+     - Metal2
+     - 0.70
+     - 0.21
+     - cells to the sense amplifier's isolation devices
    * - blb
-     - 2.6
+     - Metal2
+     - 3.92
+     - 0.21
      - same as bl
-   * - vss
-     - 4.6
-     - whole column
    * - vssa
-     - 5.1
-     - bitcells
+     - Metal2
+     - 1.22 and 3.40
+     - 0.21
+     - cells and tap slices
    * - vdda
-     - 5.6
-     - bitcells
+     - Metal2
+     - 1.72 and 2.90
+     - 0.30
+     - cells and tap slices
+   * - vss
+     - Metal2
+     - 1.19 and 3.43
+     - 0.30
+     - precharge_write and sense_amp
    * - vddp
-     - 6.1
-     - sense amplifier and precharge_write
+     - Metal2
+     - 2.31
+     - 0.30
+     - precharge_write and sense_amp
+   * - wl0 to wl15
+     - Metal3
+     - across the column at each cell's centre
+     - 0.21
+     -
+   * - vss (tap slices)
+     - Metal3
+     - across the column at each slice's centre
+     - 0.21
+     -
+   * - pre_n, din, wen, sae, iso, q
+     - Metal3
+     - across the column in their blocks
+     - 0.21
+     -
 
-In every channel the two halves of a differential pair (bl and blb, pull and
-pullb, lose and loseb, sense and senseb, q and qb) take mirrored places, so
-both halves have the same neighbours. The input pair and the latch pmos of the
-sense amplifier, with their isolation devices and sense inverters, are mirrored
-about the row centre, and a dummy of the same size (all terminals on vss or
-vddp) stands beside each half.
+bl and blb are symmetric: in the cell each has the same neighbours (a vssa rail
+on one side, the wordline pads on the other), and in precharge_write and
+sense_amp the bl half is the blb half mirrored about the centre line. The sense
+amplifier's input pair and latch pmos are mirrored the same way, with a dummy
+of the same size beside each half (all terminals on vss or vddp).
 
 Ports
 -----
 
-Every port is labelled in the column cell on a short piece of metal of its own.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Layer
-     - Place
-   * - wl0 ... wl15
-     - Metal2
-     - left end of the cell's wordline track
-   * - pre_n, wen
-     - Metal2
-     - left end of their track in precharge_write
-   * - din
-     - Metal3
-     - foot of its spine in precharge_write
-   * - sae, iso, q
-     - Metal3
-     - foot of their spines, left of the sense amplifier
-   * - vss, vddp
-     - Metal3
-     - foot of their spines
-   * - vdda, vssa
-     - Metal3
-     - foot of their spines in xcell0
+Every port is labelled in the column cell on a short piece of its own metal,
+over the line or rail of the table above: wl0 to wl15 on their Metal3 lines at
+y 2.31, pre_n, wen, din, sae, iso and q on their Metal3 lines, vddp on the
+precharge block's vddp rail, vdda and vssa on the first slice's rails, and vss
+on the first slice's Metal3 line.
 
 Extracted wiring
 ----------------
 
 The schematic for LVS is netlist/column.spice with layout/drawn_wires.spice,
 whose wire_bitline is empty, because the drawn bitlines carry their own
-capacitance. Wiring capacitance of the extracted column (signoff extract
-signoff/column.toml column, 2026-12-24, on the layout that ``make column`` draws):
+capacitance. Wiring capacitance of the extracted column, summed per net from
+the netlist of ``signoff run signoff/column.toml --only drc,lvs,pex`` on the
+working tree of 2026-12-26 that became commit WORKCOMMIT:
 
 .. list-table::
    :header-rows: 1
@@ -123,96 +161,18 @@ signoff/column.toml column, 2026-12-24, on the layout that ``make column`` draws
    * - Net
      - Wiring (fF)
    * - bl
-     - 29.6
+     - 11.03
    * - blb
-     - 25.3
-   * - bl to blb
-     - 5.7
+     - 11.10
    * - sae
-     - 11.9
+     - 4.88
    * - xsense_amp sense, senseb
-     - 7.7, 6.4
+     - 6.43, 6.56
    * - xcell0 q, qb
-     - 4.4, 3.8
+     - 0.81, 0.80
    * - wl0
-     - 0.6
-
-The bitlines carry about five times the 6 fF that netlist/wire_loads.spice
-estimates. Each bitline spine is 135.2 um long, where the estimate assumed
-about 30 um, because a cell is 7.0 um tall instead of 1.6 um.
-
-Results
--------
-
-column_rw in signoff/column.toml is the column alone (bench/column_alone.sp): the
-control block is not drawn, so kit buffers of the control's output strengths
-drive pre_n, wen, the wordline enable, sae, din and iso with the edges that the
-control gives at typical, the same edges at every corner. The wordline passes
-through the row decoder's and2_1 gate, and the other fifteen columns' extracted
-blocks load the row lines and wl0. At ss, sf and fs the control itself is slower
-than these edges, so the split and the write pulse there are smaller than in the
-macro; at ff they are larger. Figures from ``signoff sim signoff/column.toml
-column_rw`` at each corner of signoff/column.limits.toml, 2026-12-25, on the
-extracted column, repeated to the digit by the CI run on commit af1983b:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Errors
-     - Access from the clock (ns)
-     - Split at sae (mV)
-     - Write spare
-     - Precharge (ns)
-   * - tt
-     - 0
-     - 1.73
-     - 230
-     - 0.39
-     - 0.35
-   * - ss
-     - 0
-     - 2.21
-     - 58
-     - -0.22
-     - 0.46
-   * - ff
-     - 0
      - 1.51
-     - 395
-     - 0.56
-     - 0.29
-   * - sf
-     - 0
-     - 1.90
-     - 118
-     - 0.17
-     - 0.34
-   * - fs
-     - 0
-     - 1.95
-     - 133
-     - 0.24
-     - 0.45
 
-At ss the cell finishes flipping 0.12 ns after the typical write pulse ends
-(write spare -0.22, the cell's node crossing half supply after the wordline
-does), and the write still lands: the reads after it return the written value.
-With the control in the bench, whose write pulse is longer at ss, the write
-spare at ss was 0.30 (signoff run signoff/column.toml, 2026-12-24). The split in the macro, with the control at each corner, is in the README.
-
-With vssa on a track of its own the drawn cell is 0.5 um taller (116.6 um2). In the CI run of
-2026-12-26 on commit e07f89c the figures at tt, ff, sf and fs moved by a few percent (write spare
-0.39, 0.55, 0.16 and 0.23), and at ss the write spare fell to -0.26 and the write of a zero flipped
-back after the wordline fell, so the read after it returned a one (errors = 1, on
-signoff/pending).
-
-DRC (the kit's KLayout deck) and LVS pass for the column and for each of its
-three blocks. The whole run of signoff/column.toml is in the README's results.
-
-Before 2026-12-25 the column's bench held the control block on its schematic,
-so signoff judged the row on the schematic only; the column-alone bench
-replaced it. With the control and the shorter sense delay of then, the split was
-92 mV at tt and 67 mV at ss (signoff run signoff/column.toml, 2026-12-24); the
-sense delay has since been retuned for the drawn bitlines (design note "Sense
-delay too short for the drawn bitlines").
+Of each bitline's 11 fF, about 4 fF couples to the neighbouring vssa rail,
+2.8 fF to the substrate and the vss lines, 2.1 fF to the sixteen wordlines and
+1.1 fF to the storage nodes under it.
