@@ -176,3 +176,67 @@ working tree of 2026-12-26 that became commit WORKCOMMIT:
 Of each bitline's 11 fF, about 4 fF couples to the neighbouring vssa rail,
 2.8 fF to the substrate and the vss lines, 2.1 fF to the sixteen wordlines and
 1.1 fF to the storage nodes under it.
+
+Results
+-------
+
+column_rw in signoff/column.toml is the column alone (bench/column_alone.sp): the
+control block is not drawn, so kit buffers of the control's output strengths
+drive pre_n, wen, the wordline enable, sae, din and iso with the edges that the
+control gives at typical, the same edges at every corner. The wordline passes
+through the row decoder's and2_1 gate, and the other fifteen columns' extracted
+periphery and schematic bitcells load the row lines and wl0. At ss, sf and fs
+the control itself is slower than these edges, so the split and the write pulse
+there are smaller than in the macro; at ff they are larger. Figures from
+``signoff sim signoff/column.toml column_rw`` at each corner of
+signoff/column.limits.toml on the extracted column, 2026-12-26, on the working
+tree that became commit WORKCOMMIT:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Errors
+     - Access from the clock (ns)
+     - Split at sae (mV)
+     - Write spare
+     - Precharge (ns)
+   * - tt
+     - 0
+     - 1.49
+     - 489
+     - 0.63
+     - 0.25
+   * - ss
+     - 0
+     - 1.79
+     - 176
+     - 0.42
+     - 0.33
+   * - ff
+     - 0
+     - 1.35
+     - 737
+     - 0.73
+     - 0.22
+   * - sf
+     - 0
+     - 1.60
+     - 257
+     - 0.52
+     - 0.25
+   * - fs
+     - 0
+     - 1.63
+     - 321
+     - 0.54
+     - 0.33
+
+The write spare is the part of the wordline pulse left after the written cell's
+node crosses half supply. On the first drawn column it was -0.26 at ss, where
+the write of a zero flipped back after the wordline fell; its storage nodes
+carried 4.4 and 3.8 fF of wiring, against 0.8 fF now, and the write lands with
+0.42 of the pulse to spare.
+
+DRC (the kit's KLayout deck) and LVS pass for the column and for precharge_write
+and sense_amp. The whole run of signoff/column.toml is in the README's results.

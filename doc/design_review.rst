@@ -349,7 +349,7 @@ column's extraction notes and from the pending list.
        mirrored from its neighbour so the bitline, vssa and vdda contacts on its edges are
        shared, and tap slices after every eight cells. The cell is 1.36 by 4.62 um
        (6.28 um2).
-     - the column's DRC and LVS in signoff/column.toml; cell size in doc/column.rst
+     - the column's DRC and LVS in signoff/column.toml; cell size in "Drawn column", section "Bitcell"
    * - C2
      - Each bitline carried 29.6 fF (bl) and 25.3 fF (blb) of wiring against the 6 fF
        estimate, with different neighbours for bl and blb. Power at tt was 0.652 mW
@@ -358,9 +358,9 @@ column's extraction notes and from the pending list.
        at ss.
      - serious
      - bl and blb run on Metal2 along the column, point-symmetric in the cell, each
-       beside a vssa rail and the wordline pads; the column is 44 um long instead of
-       179 um.
-     - bitline wiring in doc/column.rst (signoff extract); power, access and pattern
+       beside a vssa rail and the wordline pads, and are 32.5 um long instead of
+       135.2 um. The extracted wiring is 11.0 fF on bl and 11.1 fF on blb.
+     - bitline wiring in "Drawn column", section "Extracted wiring"; power, access and pattern
        rows in the CI run
    * - C3
      - The sense amplifier was 19.4 by 52.6 um and set the column's width, so sixteen
@@ -370,4 +370,4 @@ column's extraction notes and from the pending list.
      - precharge_write and sense_amp are drawn at the cell's pitch of 4.62 um, as long
        as they need, with bl and blb on the same Metal2 rails through them and the
        control lines across the column on Metal3.
-     - the column's DRC and LVS; column size in doc/column.rst
+     - the column's DRC and LVS; column size in "Drawn column", section "Floorplan"

@@ -82,14 +82,14 @@ xsettle1 settle1 clock_time vddp vss sg13g2_dlygate4sd3_1
 xsettle decoded settle1 vddp vss sg13g2_dlygate4sd1_1
 
 * sense delay
-* Two delay cells and a buffer: on the drawn column, whose bitlines carry about 30 fF
-* of wiring, one delay cell left a split of 67 mV at sae at ss and -20 C against the
-* plan's 100 mV; the second cell adds about 0.18 ns at ss and gives 204 mV there for
-* 0.12 ns more access (column_rw on the extracted column, ss). The wordline ends from
+* One delay cell and a buffer. The first drawn column's bitlines carried about 30 fF of
+* wiring and needed a second cell; the redrawn column's carry 11 fF, and one cell gives a
+* split of 284 mV at sae at ss and 100 C, about 48 times the offset sigma, for 3.23 ns of
+* access (access and pattern decks on a copy of the tree with the cell cut, extracted
+* column; the pattern at ss and -20 C reads back without error). The wordline ends from
 * this tap too, so a longer delay keeps it up longer.
 xsense1 sense1 decoded vddp vss sg13g2_dlygate4sd1_1
-xsense2 sense2 sense1 vddp vss sg13g2_dlygate4sd1_1
-xsense sensed sense2 vddp vss sg13g2_buf_1
+xsense sensed sense1 vddp vss sg13g2_buf_1
 
 * write pulse length
 * and2_1: the chain starts only in a write cycle; fed from decoded alone, its three

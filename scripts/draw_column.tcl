@@ -224,6 +224,22 @@ proc draw_tap {} {
     foreach y $y_vdda { pin vdda m2 0.3 $y }
 }
 
+# rails through a periphery block, bitlines up to bitline_end, and the ports'
+# Metal3 lines across it
+proc periphery_rails {width bitline_end lines} {
+    global pitch y_bl y_blb y_vss y_vddp
+    foreach y [list $y_bl $y_blb] { rect m2 0 [expr {$y - 0.105}] $bitline_end [expr {$y + 0.105}] }
+    foreach y [concat $y_vss $y_vddp] { rect m2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}] }
+    foreach {name x} $lines {
+        rect m3 [expr {$x - 0.105}] 0 [expr {$x + 0.105}] $pitch
+        pin $name m3 $x [expr {$pitch / 2}]
+    }
+    pin bl m2 0.3 $y_bl
+    pin blb m2 0.3 $y_blb
+    pin vss m2 0.3 [lindex $y_vss 0]
+    pin vddp m2 0.3 $y_vddp
+}
+
 # precharge and write driver
 # The pmos share one well on the left and the write stacks stand on the right,
 # with the din inverter between them on the centre line. The pre_n gate steps
@@ -275,16 +291,7 @@ proc draw_precharge_write {} {
     # well, rails and control lines
     rect nwell 0.105 0.16 2.045 4.46
     rect nwell 2.045 1.70 2.555 4.46
-    foreach y [list $y_bl $y_blb] { rect m2 0 [expr {$y - 0.105}] $width [expr {$y + 0.105}] }
-    foreach y [concat $y_vss $y_vddp] { rect m2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}] }
-    foreach {name x} {pre_n 1.075 din 2.53 wen 4.29} {
-        rect m3 [expr {$x - 0.105}] 0 [expr {$x + 0.105}] $pitch
-        pin $name m3 $x [expr {$pitch / 2}]
-    }
-    pin bl m2 0.3 $y_bl
-    pin blb m2 0.3 $y_blb
-    pin vss m2 0.3 [lindex $y_vss 0]
-    pin vddp m2 0.3 $y_vddp
+    periphery_rails $width $width {pre_n 1.075 din 2.53 wen 4.29}
 }
 
 # sense amplifier
@@ -399,20 +406,11 @@ proc draw_sense_amp {} {
     tap ntap 26.27 2.31
     rect nwell 0.25 0.16 3.33 4.46
     rect nwell 11.84 1.70 26.69 2.92
-    foreach y [list $y_bl $y_blb] { rect m2 0 [expr {$y - 0.105}] 1.16 [expr {$y + 0.105}] }
-    foreach y [concat $y_vss $y_vddp] { rect m2 0 [expr {$y - 0.15}] $width [expr {$y + 0.15}] }
 
     # crossover, tail and port lines
     foreach {x y} {3.36 1.75 3.36 2.87 3.96 1.75 3.96 2.87 8.65 1.75 8.65 2.87 11.86 2.87 21.13 1.75 24.70 1.75} { stack $x $y }
     foreach x {3.36 3.96 8.65} { rect m3 [expr {$x - 0.105}] 1.60 [expr {$x + 0.105}] 3.02 }
-    foreach {name x} {sae 11.86 iso 21.13 q 24.70} {
-        rect m3 [expr {$x - 0.105}] 0 [expr {$x + 0.105}] $pitch
-        pin $name m3 $x [expr {$pitch / 2}]
-    }
-    pin bl m2 0.3 $y_bl
-    pin blb m2 0.3 $y_blb
-    pin vss m2 0.3 [lindex $y_vss 0]
-    pin vddp m2 0.3 $y_vddp
+    periphery_rails $width 1.16 {sae 11.86 iso 21.13 q 24.70}
 }
 
 draw_bitcell

@@ -20,9 +20,13 @@ Cause
    make a row about 310 um long, against the 42 um (wordline) and 50 um (control lines) that
    the estimates assume.
 
-Fix (open)
-   The macro configuration keeps the schematic column with the estimate, so access, the
-   whole-macro split and sa_offset are not yet judged on the layout. A compact cell with its
-   own shared rails, and bitline and sense routing that is mirrored rather than offset, come
-   before the macro takes the drawn column. Until then the schematic figures of the macro are
-   optimistic (design review row F8).
+Fix
+   The column was redrawn compactly: a hand-placed bitcell of 1.36 by 4.62 um, mirrored with
+   its neighbours so that edge contacts are shared, and the periphery at the same pitch, with
+   bl and blb on point-symmetric Metal2 rails 32.5 um long. The first compact draw gave
+   12.39 fF (bl) and 12.47 fF (blb) of wiring, over the 12 fF that the column may carry,
+   because each vssa rail ran 0.235 um from its bitline and coupled 5.3 fF into it. With the
+   vssa rails narrowed to 0.21 um and moved to 0.31 um from the bitlines, the wiring is
+   11.03 fF and 11.10 fF, and sense and senseb carry 6.43 and 6.56 fF (signoff run
+   signoff/column.toml --only drc,lvs,pex, 2026-12-26, extracted). The macro takes this
+   column's extracted netlist ("Drawn column", section "Extracted wiring").

@@ -21,3 +21,10 @@ Fix
    split became 244 mV and 263 mV, access 1.72 ns and 1.28 ns (signoff sim, same
    configuration, tt and ff, 2026-12-25, extracted column). The whole-macro figures after
    the change are those of the sign-off run given in the README.
+
+After the redraw
+   The redrawn column's bitlines carry 11 fF of wiring, and the second delay cell is cut
+   again. With one cell, on a copy of the tree with the redrawn column extracted, the access
+   deck at ss and 100 C gives a split of 284 mV at sae and 3.23 ns of access, and the pattern
+   deck at ss (1.08 V, -20 C) runs to its end with 0 errors at 150 and 200 MHz (signoff sim
+   of access and pattern, 2026-12-26).

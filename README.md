@@ -174,62 +174,19 @@ by hand.
 
 The column is drawn in Magic from the kit's device generators by scripts/draw_column.tcl (`make
 column` draws it into build/column, extracts it, reruns column_rw and sa_offset on it and redraws
-doc/column_layout.png with scripts/plot_column.py). Its LVS schematic is netlist/column.spice with
-layout/drawn_wires.spice, which empties the estimated bitline load. doc/column.rst describes it.
+doc/column_layout.png and doc/bitcell_layout.png with scripts/plot_column.py). The bitcell is
+placed by hand, 1.36 by 4.62 um (6.28 um2), mirrored from its neighbours so that they share their
+edge contacts, with tap slices after every eight cells; precharge_write (4.80 um) and sense_amp
+(26.81 um) are drawn at the same 4.62 um pitch, and the column is 58.15 by 4.62 um. Each bitline
+carries 11.0 fF (bl) and 11.1 fF (blb) of extracted wiring (signoff run signoff/column.toml
+--only drc,lvs,pex, 2026-12-26, on the tree of the CI run below). Its LVS schematic is
+netlist/column.spice with netlist/bitcell.spice and layout/drawn_wires.spice, which empties the
+estimated bitline load. The bitcell has no taps of its own, so it is judged inside the column and
+not as a cell of its own. doc/column.rst describes the layout.
 Both configurations simulate the column from that extraction; the macro's decks address a cell's
 storage node as xcell0_q, the flat extracted name, because signoff renames inner nets only on
 paths that start at a block instanced in the deck. So `signoff sim --schematic` does not run the
 whole-macro decks as generated, and `make typ` and `make corners` draw the column first.
-
-## Model, logic and aging
-
-rtl/model/kouretainram_model.sv is the macro's real-number SystemVerilog model: the pins, the
-sequencer's own RTL and the read path as real-valued delays (doc/model.rst). The command bench
-model (scripts/model_bench.py) fits its read path at the run's corner from three block
-simulations, one extracted column's pin loads, its read path with the macro's wordline driver
-and sae buffer, and the periphery with one extracted column and the others as loads, runs the
-model on the access bench's sequence in Icarus, and prints access_error_pct against the whole
-macro's access time on the extracted column in the same run.
-
-The command bench sequencer (scripts/sequencer_bench.py) runs two Icarus testbenches. The
-self-checking bench tests/sequencer/sequencer_tb.sv drives the model and compares the sequencer's
-outputs, clk_gated and dout with an expected model at every cycle: the checkerboard and its
-inverse, each edge of sleep entry and wake, a sleep request at each wake step, a wake request
-during entry, reset in every state, data kept through sleep and reset, and X on dout after an
-access with ready low, and the shell's cases: entry to dormant, the forced outputs while the
-core's reset is held, the edges from sleep falling to ready, and reset during sleep and during
-the core's rail-up. While the core's header is off, the testbench forces the core's state,
-clock hold and clock gate latch to X and releases them 2 ns after the header turns on, so a
-reset released before the rail is up leaves the core unknown. It runs at six legal pairs of
-soft and main cycle counts and prints failures. Two cases are known misses, run last and
-counted apart: sleep falling, or pulsing low, in the low phase of clk releases the core before
-its rail is up, so the datasheet asks sleep to fall in the high phase. tests/sequencer/reset_tb.sv holds rst_n low with every other input unknown and then
-toggling, and prints the number of outputs of the sequencer and the model that are X or Z after
-reset. Icarus 13 is needed, because Icarus 12 leaves the kit cells' timing-check nets undriven
-and the clock gate's output unknown.
-
-The command bench flow (scripts/flow_sequencer.py, with its configuration and constraints in
-flow/sequencer) takes rtl/sequencer.sv through the kit's stock OpenROAD-flow-scripts flow to
-detailed routing, repairing at the slow and fast corners, and prints the routing violations and
-the worst setup and hold slack after routing with each Liberty corner loaded alone and a 5%
-derate. The flow's `make lvs` fails as installed, so the script does not call it, and it stops
-before the finish step, so no GDS is written. The clock hold latch and the shell's dormant and
-release latches are cross-coupled pairs that the timer cuts, and the constraints say where. The
-flow treats the sequencer as one block and does not model the core's rail or header.
-
-scripts/aging.py projects the aged read SNM: dVt = Kv t^0.25 + dv after equation (1) of "Analysis
-of SRAM Reliability under Combined Effect of NBTI, Process and Temperature Variations in
-Nano-Scale CMOS", scaled to 40 mV after two years at 100 C, shifts each mismatch sample of the
-200-sample runs by its own SNM slope between the unaged and the 40 mV-aged butterfly, fits a
-Gaussian at each corner and reports the fraction below 50 mV at the worst corner.
-
-The pin table's setup and hold times come from bench/pin_timing.sp (generated by
-scripts/gen_pin_timing.py), which moves each group of inputs at offsets from -1.0 to +0.6 ns
-around a clk edge (rst_n from -2.0 ns) and reads the registers that take them, on the control
-block and the sequencer schematics (`make pins`, at ss and ff, each at -20 and 100 C, outside
-CI). The run at ss and -20 C stops at 1380.7 ns, so its sleep and rst_n tests are left out and
-their table entries come from the other three conditions (design note "Pin timing run stopped
-at ss and -20 C", signoff/pending row pin_table).
 
 ## Sign-off
 
