@@ -82,14 +82,17 @@ xsettle1 settle1 clock_time vddp vss sg13g2_dlygate4sd3_1
 xsettle decoded settle1 vddp vss sg13g2_dlygate4sd1_1
 
 * sense delay
-* One delay cell and a buffer. The first drawn column's bitlines carried about 30 fF of
-* wiring and needed a second cell; the redrawn column's carry 11 fF, and one cell gives a
-* split of 284 mV at sae at ss and 100 C, about 48 times the offset sigma, for 3.23 ns of
-* access (access and pattern decks on a copy of the tree with the cell cut, extracted
-* column; the pattern at ss and -20 C reads back without error). The wordline ends from
-* this tap too, so a longer delay keeps it up longer.
+* Two delay cells and a buffer. The first drawn column's bitlines carried about 30 fF
+* of wiring, and one cell left a split of 67 mV at sae at ss and -20 C; the second adds
+* about 0.18 ns at ss. The redrawn column's bitlines carry 11 fF, where one cell gives
+* 284 mV at ss and 100 C (access deck, extracted column), but with one cell the
+* whole-macro runs stopped with "timestep too small" in the reads at ss and sf (pattern)
+* and ss and fs (sleep), where the 16 latches regenerate from a smaller split (CI run of
+* commit 30329cc; design note "Whole-macro runs stopped with 'timestep too small'"), so
+* both cells stay. The wordline ends from this tap too, so a longer delay keeps it up longer.
 xsense1 sense1 decoded vddp vss sg13g2_dlygate4sd1_1
-xsense sensed sense1 vddp vss sg13g2_buf_1
+xsense2 sense2 sense1 vddp vss sg13g2_dlygate4sd1_1
+xsense sensed sense2 vddp vss sg13g2_buf_1
 
 * write pulse length
 * and2_1: the chain starts only in a write cycle; fed from decoded alone, its three

@@ -23,8 +23,14 @@ Fix
    the change are those of the sign-off run given in the README.
 
 After the redraw
-   The redrawn column's bitlines carry 11 fF of wiring, and the second delay cell is cut
-   again. With one cell, on a copy of the tree with the redrawn column extracted, the access
-   deck at ss and 100 C gives a split of 284 mV at sae and 3.23 ns of access, and the pattern
-   deck at ss (1.08 V, -20 C) runs to its end with 0 errors at 150 and 200 MHz (signoff sim
-   of access and pattern, 2026-12-26).
+   The redrawn column's bitlines carry 11 fF of wiring. With the second delay cell cut, on a
+   copy of the tree with the redrawn column extracted, the access deck at ss and 100 C gave a
+   split of 284 mV at sae and 3.23 ns of access, and the pattern deck at ss (1.08 V, -20 C)
+   ran to its end with 0 errors at 150 and 200 MHz (signoff sim of access and pattern,
+   2026-12-26). In the CI run of commit 30329cc, which also held a vss shield in the sense
+   amplifier, four whole-macro runs stopped with "Timestep too small ... trouble with node
+   vdd" in reads: the pattern runs at ss (395.995 ns) and sf (222.157 ns) and the sleep
+   runs at ss (1.58265 us) and fs (1.58904 us, both in the reads after wake). That is the
+   divergence of the regenerating latches in design note "Whole-macro runs stopped with
+   'timestep too small'", which a larger split at sae has so far avoided, so the second cell
+   stays; the faster read waits for the sense timing work that takes every corner's split.
