@@ -391,9 +391,6 @@ proc draw_sense_amp {} {
         {24.06 1.32 24.32 2.08} {25.08 1.32 25.34 2.08} {24.06 1.67 25.34 1.83}
     } { rect m1 {*}$box }
 
-    # vss shield between the sae line and senseb, with the tap
-    rect m1 10.77 3.28 14.84 3.58
-
     # rails, taps and well
     foreach {x y} {
         0.30 1.19 0.30 3.43 10.42 1.19 11.44 1.19 12.30 1.19 13.32 1.19 19.60 1.19 21.13 1.19
