@@ -153,7 +153,7 @@ The schematic for LVS is netlist/column.spice with layout/drawn_wires.spice,
 whose wire_bitline is empty, because the drawn bitlines carry their own
 capacitance. Wiring capacitance of the extracted column, summed per net from
 the netlist of ``signoff run signoff/column.toml --only drc,lvs,pex`` on the
-working tree of 2026-12-26 that became commit WORKCOMMIT:
+working tree of 2026-12-26, whose layout is that of commit 49e6d47:
 
 .. list-table::
    :header-rows: 1
@@ -189,8 +189,8 @@ periphery and schematic bitcells load the row lines and wl0. At ss, sf and fs
 the control itself is slower than these edges, so the split and the write pulse
 there are smaller than in the macro; at ff they are larger. Figures from
 ``signoff sim signoff/column.toml column_rw`` at each corner of
-signoff/column.limits.toml on the extracted column, 2026-12-26, on the working
-tree that became commit WORKCOMMIT:
+signoff/column.limits.toml on the extracted column, 2026-12-26, repeated to the
+digit by the clean-clone CI run of commit 49e6d47:
 
 .. list-table::
    :header-rows: 1
@@ -239,4 +239,15 @@ carried 4.4 and 3.8 fF of wiring, against 0.8 fF now, and the write lands with
 0.42 of the pulse to spare.
 
 DRC (the kit's KLayout deck) and LVS pass for the column and for precharge_write
-and sense_amp. The whole run of signoff/column.toml is in the README's results.
+and sense_amp, and signoff/column.toml ends SIGNOFF PASS in that CI run, with
+the planted layout fault caught by LVS.
+
+The extracted sense amplifier has a systematic offset: 200 mismatch samples of
+sa_offset at tt gave a mean of 12.06 mV and a sigma of 5.91 mV (signoff sim of
+sa_offset in the macro configuration, 2026-12-26, this layout). Most of it is
+sae coupling 0.117 fF more into senseb than into sense, through the Metal1
+branch to the set and reset gates, which runs beside senseb's longer wire. A
+vss shield there brought the mean to about 10 mV in the first 33 samples of a
+run that was not finished, and was taken back with the stops of the
+whole-macro runs (design note "Whole-macro runs stopped with 'timestep too
+small'", section "Redrawn column").

@@ -218,3 +218,56 @@ Sleep run at ff with the sleeping sequencer (2026-12-26)
    Fix. Every whole-macro deck (pattern, access, sleep, and the model bench's copy of the
    access deck) now runs with a 0.1 ns step ceiling at every corner, the setting that ran
    the sf sleep deck through before (section above).
+
+Redrawn column (2026-12-26)
+   What failed. With the redrawn column (bitlines of 11 fF of wiring in place of about 30 fF)
+   the whole-macro runs stopped again with "Timestep too small ... trouble with node vdd", every
+   time in a read, where the 16 sense-amplifier latches regenerate:
+
+   ==========================================  =============================================
+   Tree (clean-clone CI runs; the first two    Runs that stopped, and where
+   ended by hand once the stops were seen)
+   ==========================================  =============================================
+   commit 30329cc: one sense delay cell, vss   pattern ss 395.995 ns, pattern sf 222.157 ns,
+   shield in the sense amplifier               sleep ss 1.58265 us and fs 1.58904 us (reads
+                                               after wake); pattern tt and ff ran through
+   commit 39d82e8: two sense delay cells,      sleep ss 395.621 ns and sf 309.54 ns (reads
+   the same shield                             after the settled case's wake), pattern tt
+                                               495.269 ns
+   commit 49e6d47: two sense delay cells, no   pattern ss 182.874 ns (a read, after 37,436
+   shield (run to its end)                     iterations); pattern tt, ff and sf and sleep at
+                                               every corner ran through with 0 errors
+   ==========================================  =============================================
+
+   Before the shield, on the same redrawn column, the pattern run at tt with two delay cells
+   and the pattern run at ss and the access run at ss and 100 C with one cell ran through
+   (signoff sim, 2026-12-26). The shield is one Metal1 strip on vss under the sense
+   amplifier's vss rail, which moved about 0.08 fF of sae coupling from senseb to vss and
+   changes nothing in how the circuit works, so the stops are taken as the solver's
+   sensitivity to the trajectory that the sections above describe, not as a cause in the
+   shield. The shield is taken back and both delay cells stay, the tree closest
+   to the runs that went through.
+
+   Settings tried on copies of the stopped decks, ngspice outside CI, one run each,
+   2026-12-26:
+
+   ==========================================  =============================================
+   Copy                                        Outcome
+   ==========================================  =============================================
+   sf sleep deck of 39d82e8: trapezoidal       ended after about 15 minutes, before reaching
+   integration, 0.05 ns step ceiling,          309.54 ns, to free the machine for CI; nothing
+   reltol = 5e-4                               learned
+   ss pattern deck of 49e6d47: trapezoidal     stopped at 262.93 ns, past the stop at
+   integration                                 182.874 ns, after 45,736 iterations
+   ss pattern deck of 49e6d47: 0.05 ns step    ran to its end: 0 errors, access 3.32 ns,
+   ceiling (gear)                              0.388 mW, 55,534 iterations for 12,177
+                                               timepoints, 2,045 s of analysis time with
+                                               eleven runs on eight cores
+   ss pattern deck of 49e6d47: reltol = 5e-4   still running when this was written
+   ==========================================  =============================================
+
+   The 0.05 ns ceiling took no more iterations than the 0.1 ns ceiling takes in the pattern
+   runs that go through (55,931 at tt and 55,276 at sf in the CI run of 49e6d47). It is the
+   next attempt, at every corner of every whole-macro deck, with its cost in the sleep runs,
+   whose written case spends about a third of its timepoints at the ceiling, to be measured.
+   It was found too late in the session for a CI run, so it is not yet taken.

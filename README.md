@@ -21,11 +21,21 @@ in a ready flag.
 
 ## Results
 
-Since 2026-12-25 the macro configuration simulates the drawn column from its extracted netlist
-(bitline wiring of about 30 fF each in place of the 6 fF estimate), with the row decoder, control,
-power header and sequencer on their schematics. The Source column says which. The figures come
-from the CI run of 2026-12-26 on commit e07f89c (`bash .ci/run` on a clean clone with an empty
-HOME, which runs `signoff run` whole on both configurations), unless the row names another run.
+The macro configuration simulates the drawn column from its extracted netlist, with the row
+decoder, control, power header and sequencer on their schematics. The Source column says which.
+The figures in the table come from the CI run of 2026-12-26 on commit e07f89c (`bash .ci/run` on a
+clean clone with an empty HOME, which runs `signoff run` whole on both configurations), on the
+first drawn column (bitline wiring of about 30 fF each), unless the row names another run. The column has since been redrawn (11 fF a bitline, below). On the redrawn column
+signoff/column.toml ends SIGNOFF PASS, but in each of three clean-clone CI runs of 2026-12-26
+(commits 30329cc, 39d82e8 and 49e6d47) whole-macro runs stopped with "Timestep too small ...
+trouble with node vdd" in a read, so CI fails and the table below is not yet of the redrawn
+column (design note "Whole-macro runs stopped with 'timestep too small'", section "Redrawn
+column"). In the CI run of 49e6d47 only the pattern run at ss stopped. Its other whole-macro runs
+on the redrawn column gave 0 errors in the pattern runs at tt, ff and sf and in the sleep runs at
+every corner, power 0.538 mW at tt, access 3.40 ns at ss and 100 C with a split of 522 mV at
+sae, sleep current 281.8 nA at ff, and wake 34.3 to 36.1 ns. A copy of the stopped ss pattern
+deck with a 0.05 ns step ceiling ran to its end with 0 errors (ngspice outside CI), which is the
+next attempt.
 doc/datasheet.md is still the one generated from the CI run of 2026-12-26 on commit 018b2a4, before the second sleep design; `make datasheet` after a full sign-off run regenerates it.
 signoff labels every row "on the schematic" in its table, because the blocks other than the
 column are not drawn; the run decks hold the extracted column. Rows that are not met are on
@@ -37,7 +47,7 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | pattern_typ: errors at 150 MHz | 0 bits | 0 | tt | extracted column | met |
 | pattern: errors at 150 MHz | 0 bits | 0 at every corner | all | extracted column | met |
 | pattern_200mhz | 0 bits | 0 | tt | extracted column | met |
-| power | 0.6 mW | 0.634 mW | tt | extracted column | missed, pending |
+| power | 0.6 mW | 0.634 mW (first drawn column); 0.538 mW on the redrawn column (CI run of 49e6d47) | tt | extracted column | missed on the first drawn column; met on the redrawn one |
 | access | 4.0 ns | 3.88 ns | ss, 100 C | extracted column | met; the planted sense enable fault makes it miss |
 | vddp_droop (project) | at least 0.9936 V | 1.0196 V | ss, 100 C | extracted column | met |
 | sense_split (project, recorded) | none | 277 mV | ss, 100 C | extracted column | recorded |
@@ -61,8 +71,8 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | flow_violations | 0 | 0 | one run | sequencer routed by the stock flow | met |
 | flow_slack_slow | at least 0 ns | 0.192 ns (hold; setup 0.761 ns) | slow Liberty, 5% derate | sequencer routed by the stock flow | met |
 | flow_slack_fast | at least 0 ns | 0.100 ns (hold; setup 1.822 ns) | fast Liberty, 5% derate | sequencer routed by the stock flow | met |
-| column_rw (signoff/column.toml) | 0 bits | 1 at ss; 0 at tt, ff, sf and fs | all | extracted column alone | missed at ss, pending |
-| column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
+| column_rw (signoff/column.toml) | 0 bits | 0 at every corner (CI run of 49e6d47, redrawn column) | all | extracted column alone | met |
+| column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices; CI run of 49e6d47, redrawn column) | | layout | met; the planted layout fault fails LVS |
 
 Every whole-macro deck runs with a 0.1 ns step ceiling at every corner. With 0.25 ns the sleep
 run stopped with "timestep too small" where the written case turns the headers off (542.2 ns, at
