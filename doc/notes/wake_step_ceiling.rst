@@ -263,11 +263,13 @@ Redrawn column (2026-12-26)
    ceiling (gear)                              0.388 mW, 55,534 iterations for 12,177
                                                timepoints, 2,045 s of analysis time with
                                                eleven runs on eight cores
-   ss pattern deck of 49e6d47: reltol = 5e-4   still running when this was written
+   ss pattern deck of 49e6d47: reltol = 5e-4   ran to its end: 0 errors, access 3.29 ns,
+                                               0.388 mW, 68,727 iterations for 14,542
+                                               timepoints, 2,394 s of analysis time
    ==========================================  =============================================
 
    The 0.05 ns ceiling took no more iterations than the 0.1 ns ceiling takes in the pattern
-   runs that go through (55,931 at tt and 55,276 at sf in the CI run of 49e6d47). It is the
-   next attempt, at every corner of every whole-macro deck, with its cost in the sleep runs,
+   runs that go through (55,931 at tt and 55,276 at sf in the CI run of 49e6d47), and fewer
+   than reltol = 5e-4. It is the next attempt, at every corner of every whole-macro deck, with its cost in the sleep runs,
    whose written case spends about a third of its timepoints at the ceiling, to be measured.
    It was found too late in the session for a CI run, so it is not yet taken.
