@@ -30,7 +30,9 @@ signoff/column.toml ends SIGNOFF PASS, but in each of three clean-clone CI runs 
 (commits 30329cc, 39d82e8 and 49e6d47) whole-macro runs stopped with "Timestep too small ...
 trouble with node vdd" in a read, so CI fails and the table below is not yet of the redrawn
 column (design note "Whole-macro runs stopped with 'timestep too small'", section "Redrawn
-column"). In the CI run of 49e6d47 only the pattern run at ss stopped. Its other whole-macro runs
+column"). In the CI run of 49e6d47 (74 minutes of wall time, 448 minutes of user CPU on eight
+cores) only the pattern run at ss stopped: 19 of the 20 spec items, the four goals and all four
+planted faults of signoff/kouretainram.toml passed, and split_over_offset was 88.1. Its other whole-macro runs
 on the redrawn column gave 0 errors in the pattern runs at tt, ff and sf and in the sleep runs at
 every corner, power 0.538 mW at tt, access 3.40 ns at ss and 100 C with a split of 522 mV at
 sae, sleep current 281.8 nA at ff, and wake 34.3 to 36.1 ns. A copy of the stopped ss pattern
