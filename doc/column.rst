@@ -247,7 +247,8 @@ sa_offset at tt gave a mean of 12.06 mV and a sigma of 5.91 mV (signoff sim of
 sa_offset in the macro configuration, 2026-12-26, this layout). Most of it is
 sae coupling 0.117 fF more into senseb than into sense, through the Metal1
 branch to the set and reset gates, which runs beside senseb's longer wire. A
-vss shield there brought the mean to about 10 mV in the first 33 samples of a
-run that was not finished, and was taken back with the stops of the
+vss shield there brought the mean to about 10 mV in the first 33 samples of an
+unfinished sa_offset run (signoff sim at tt on a copy of the tree with the
+shield, extracted), and was taken back with the stops of the
 whole-macro runs (design note "Whole-macro runs stopped with 'timestep too
 small'", section "Redrawn column").

@@ -193,7 +193,7 @@ Sleep run at sf: the stop at header turn-off (2026-12-25)
 
    Neither setting is taken for every whole-macro bench yet. Each finished in one run at one
    corner, and a bench setting applies at every corner and in every whole-macro bench, which
-   was not run in this session. Trapezoidal integration stopped the pattern runs on the
+   was not run then. Trapezoidal integration stopped the pattern runs on the
    schematic column at ss (455 ns) and at tt and 200 MHz (287 ns), as listed above. The
    0.1 ns ceiling costs 16% more iterations in this sleep run than the control of commit
    3f4ae23 took with 0.25 ns (91,664 against 79,343), while CI already needs more CPU time
@@ -272,4 +272,4 @@ Redrawn column (2026-12-26)
    runs that go through (55,931 at tt and 55,276 at sf in the CI run of 49e6d47), and fewer
    than reltol = 5e-4. It is the next attempt, at every corner of every whole-macro deck, with its cost in the sleep runs,
    whose written case spends about a third of its timepoints at the ceiling, to be measured.
-   It was found too late in the session for a CI run, so it is not yet taken.
+   No CI run has been made with it, so it is not yet taken.
