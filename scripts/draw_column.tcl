@@ -122,6 +122,11 @@ proc pins_of {cell} {
     return $found
 }
 
+# Device sizes are those of netlist/bitcell.spice, precharge_write.spice and
+# sense_amp.spice, where each one's reason is given, and LVS holds the two equal.
+# Only the sense amplifier's dummies are added here, each the size of the device
+# it flanks.
+
 # bitcell
 # Rows from the bottom: bl and the q side's nmos (pull-down and access), the q
 # side's pull-up, the qb side's pull-up, and the qb side's nmos with blb. The
