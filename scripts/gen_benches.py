@@ -185,13 +185,18 @@ def header(title, schedule):
     if schedule.clock_stop is None:
         lines.append("vclk clk_source 0 pulse(0 {vdd} {per-50p} 100p 100p {per/2-100p} {per})")
     else:
-        # the gate moves three quarters into a period, while the pulse is low
+        # One piecewise-linear source with the running edges only: a running pulse source
+        # gated to zero still puts four breakpoints a cycle into the still microsecond, and
+        # each breakpoint cuts the step to a tenth and the order to one.
         stop, restart = schedule.clock_stop
-        lines.append(f"* stopped low from edge {stop} to edge {restart}, inside the written case's sleep")
-        lines.append("vclk_pulse clk_pulse 0 pulse(0 {vdd} {per-50p} 100p 100p {per/2-100p} {per})")
-        lines.append(f"vclk_run clk_run 0 pwl(0 1 {{{stop - 1}.75*per}} 1 {{{stop - 1}.75*per+100p}} 0 "
-                     f"{{{restart - 1}.75*per}} 0 {{{restart - 1}.75*per+100p}} 1)")
-        lines.append("bclk clk_source 0 v=v(clk_pulse)*v(clk_run)")
+        last = len(schedule.edges) + 1
+        lines.append(f"* stopped low from edge {stop} to edge {restart}, inside the written case's sleep;")
+        lines.append("* each running period is the pulse pulse(0 vdd per-50p 100p 100p per/2-100p per)")
+        lines.append("vclk clk_source 0 pwl(0 0")
+        for k in [*range(1, stop), *range(restart, last + 1)]:
+            lines.append(f"+ {{{k}*per-50p}} 0 {{{k}*per+50p}} {{vdd}} "
+                         f"{{{k}*per+per/2-50p}} {{vdd}} {{{k}*per+per/2+50p}} 0")
+        lines.append("+ )")
     lines.append("xclk clk clk_source vbench 0 sg13g2_buf_2")
     lines.append("")
     lines.append("* inputs through kit buffers")
@@ -286,12 +291,15 @@ def control_start(lines, stop_edges, saves):
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(saves))
     lines.append(f"let stop = {stop_edges}*per")
-    lines.append("* A 0.1 ns step ceiling. Without one ngspice caps every step at tstep, with 1 ns the")
-    lines.append("* Newton solve failed as vddp came up through 0.45 V at ff and sf, and with 0.25 ns")
-    lines.append("* the update blew up (timestep too small at node vdd) where the headers turn off in")
-    lines.append("* the sleep deck at sf and ff (542.2 ns) and where the sequencer's core leaves reset")
-    lines.append("* in the pattern deck at ss (18.3 ns).")
-    lines.append("tran 100p $&stop 0 0.1n")
+    lines.append("* A 0.05 ns step ceiling, at every corner. Without one ngspice caps every step at tstep.")
+    lines.append("* With 1 ns the Newton solve failed as vddp came up through 0.45 V at ff and sf; with")
+    lines.append("* 0.25 ns the update blew up (timestep too small at node vdd) where the headers turn off")
+    lines.append("* in the sleep deck at sf and ff (542.2 ns) and where the sequencer's core leaves reset in")
+    lines.append("* the pattern deck at ss (18.3 ns); with 0.1 ns it blew up in the 16 sense latches as")
+    lines.append("* they regenerate in a read on the drawn column's 11 fF bitlines (pattern at ss, 182.874 ns).")
+    lines.append("* The compiled transistor model has no limit on a step's update, so a long step across")
+    lines.append("* the latches' negative conductance diverges; 0.05 ns ran that deck through.")
+    lines.append("tran 100p $&stop 0 0.05n")
     lines.append("rusage totiter traniter tranpoints trantime time")
     lines.append("let half = vsup/2")
 

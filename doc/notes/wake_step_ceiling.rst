@@ -273,3 +273,14 @@ Redrawn column (2026-12-26)
    than reltol = 5e-4. It is the next attempt, at every corner of every whole-macro deck, with its cost in the sleep runs,
    whose written case spends about a third of its timepoints at the ceiling, to be measured.
    No CI run has been made with it, so it is not yet taken.
+
+0.05 ns ceiling taken (2026-12-26)
+   Every whole-macro deck (pattern, access, sleep, and the model bench's copy of the access
+   deck) now runs with a 0.05 ns step ceiling at every corner, the setting that ran the
+   stopped ss pattern deck of 49e6d47 through (table above). In the sleep deck the written
+   case's stopped clock is now one piecewise-linear source with the running edges only: the
+   running pulse source gated to zero before still put four breakpoints a cycle into the
+   stopped stretch, each cutting the step to a tenth of the last one and the order to one.
+   Its waveform matches the gated pulse within 9 pV over the whole deck (ngspice, both
+   sources side by side, one run). The first CI run with both is the test of every corner;
+   its outcome is in the README.

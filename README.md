@@ -76,10 +76,11 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | column_rw (signoff/column.toml) | 0 bits | 0 at every corner (CI run of 49e6d47, redrawn column) | all | extracted column alone | met |
 | column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices; CI run of 49e6d47, redrawn column) | | layout | met; the planted layout fault fails LVS |
 
-Every whole-macro deck runs with a 0.1 ns step ceiling at every corner. With 0.25 ns the sleep
+Every whole-macro deck runs with a 0.05 ns step ceiling at every corner. With 0.25 ns the sleep
 run stopped with "timestep too small" where the written case turns the headers off (542.2 ns, at
 sf and, with the sleeping sequencer, at ff), and the pattern run at ss where the sequencer's core
-leaves reset (18.3 ns); the design note "Whole-macro runs stopped with 'timestep too small'" has
+leaves reset (18.3 ns); with 0.1 ns, on the redrawn column, runs stopped in reads where the 16
+sense latches regenerate (the pattern run at ss at 182.874 ns in the CI run of 49e6d47); the design note "Whole-macro runs stopped with 'timestep too small'" has
 the iterates and every attempt. The settled sleep case starts from its DC sleep state with each
 cell's low node tied to vssa for the operating point, and the pattern and access decks start
 with vddp charged, because the operating point at the cold corners did not converge otherwise
