@@ -23,22 +23,13 @@ in a ready flag.
 
 The macro configuration simulates the drawn column from its extracted netlist, with the row
 decoder, control, power header and sequencer on their schematics. The Source column says which.
-The figures in the table come from the CI run of 2026-12-26 on commit e07f89c (`bash .ci/run` on a
+The figures in the table come from the CI run of 2026-12-26 on commit ab723a6 (`bash .ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` whole on both configurations), on the
-first drawn column (bitline wiring of about 30 fF each), unless the row names another run. The column has since been redrawn (11 fF a bitline, below). On the redrawn column
-signoff/column.toml ends SIGNOFF PASS, but in each of three clean-clone CI runs of 2026-12-26
-(commits 30329cc, 39d82e8 and 49e6d47) whole-macro runs stopped with "Timestep too small ...
-trouble with node vdd" in a read, so CI fails and the table below is not yet of the redrawn
-column (design note "Whole-macro runs stopped with 'timestep too small'", section "Redrawn
-column"). In the CI run of 49e6d47 (74 minutes of wall time, 448 minutes of user CPU on eight
-cores) only the pattern run at ss stopped: 19 of the 20 spec items, the four goals and all four
-planted faults of signoff/kouretainram.toml passed, and split_over_offset was 88.1. Its other whole-macro runs
-on the redrawn column gave 0 errors in the pattern runs at tt, ff and sf and in the sleep runs at
-every corner, power 0.538 mW at tt, access 3.40 ns at ss and 100 C with a split of 522 mV at
-sae, sleep current 281.8 nA at ff, and wake 34.3 to 36.1 ns. A copy of the stopped ss pattern
-deck with a 0.05 ns step ceiling ran to its end with 0 errors (ngspice outside CI), which is the
-next attempt.
-doc/datasheet.md is still the one generated from the CI run of 2026-12-26 on commit 018b2a4, before the second sleep design; `make datasheet` after a full sign-off run regenerates it.
+redrawn column (bitline wiring of 11 fF each, below), unless the row names another run. Both
+configurations ended SIGNOFF PASS: signoff/kouretainram.toml with 20 of 20 spec items, the four
+goals and all four planted faults, and signoff/column.toml with DRC, LVS, extraction, column_rw
+at every corner and its planted layout fault. The whole-macro decks run with a 0.05 ns step
+ceiling (below). doc/datasheet.md is the one that this run generated (`make datasheet`).
 signoff labels every row "on the schematic" in its table, because the blocks other than the
 column are not drawn; the run decks hold the extracted column. Rows that are not met are on
 signoff/pending with their reasons. The 40 mean and sigma rows of the 200-sample runs, which
@@ -49,32 +40,32 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | pattern_typ: errors at 150 MHz | 0 bits | 0 | tt | extracted column | met |
 | pattern: errors at 150 MHz | 0 bits | 0 at every corner | all | extracted column | met |
 | pattern_200mhz | 0 bits | 0 | tt | extracted column | met |
-| power | 0.6 mW | 0.634 mW (first drawn column); 0.538 mW on the redrawn column (CI run of 49e6d47) | tt | extracted column | missed on the first drawn column; met on the redrawn one |
-| access | 4.0 ns | 3.88 ns | ss, 100 C | extracted column | met; the planted sense enable fault makes it miss |
-| vddp_droop (project) | at least 0.9936 V | 1.0196 V | ss, 100 C | extracted column | met |
-| sense_split (project, recorded) | none | 277 mV | ss, 100 C | extracted column | recorded |
-| split_over_offset (project goal) | at least 6 | 48.3 (277 mV over 5.73 mV) | ss split over tt sigma | extracted column | met |
-| sleep_current | 300 nA | 284.2 nA | ff | extracted column | met |
+| power | 0.6 mW | 0.537 mW | tt | extracted column | met |
+| access | 4.0 ns | 3.36 ns | ss, 100 C | extracted column | met; the planted sense enable fault makes it miss |
+| vddp_droop (project) | at least 0.9936 V | 1.0279 V | ss, 100 C | extracted column | met |
+| sense_split (project, recorded) | none | 533 mV | ss, 100 C | extracted column | recorded |
+| split_over_offset (project goal) | at least 6 | 89.9 (533 mV over 5.93 mV) | ss split over tt sigma | extracted column | met |
+| sleep_current | 300 nA | 280.5 nA | ff | extracted column | met |
 | retention | 0 bits | 0 at every corner | all | extracted column | met |
-| wake | 40 ns | 36.4 ns | ss | extracted column | met |
-| vdda_sleep_floor (project) | at least 0.86 V | 1.068 tt, 0.956 ss, 1.147 ff, 0.960 sf, 0.892 fs | all | extracted column | met |
+| wake | 40 ns | 35.98 ns | ss | extracted column | met |
+| vdda_sleep_floor (project) | at least 0.86 V | 1.068 tt, 0.955 ss, 1.147 ff, 0.960 sf, 0.892 fs | all | extracted column | met |
 | vssa_sleep_ceiling (project) | at most 0.60 V | 0.420 tt, 0.471 ss, 0.535 ff, 0.571 sf, 0.377 fs | all | extracted column | met |
 | retention_level (project) | at least 0.26 V | 0.648 tt, 0.484 ss, 0.613 ff, 0.389 sf, 0.515 fs | all | extracted column | met |
-| vssa_bounce (project) | at most 30 mV | 24.7 mV | ss, 100 C | extracted column | met |
-| sleep_settled (project) | at most 10 mV/us | 0.52 tt, 0.49 ss, 0 ff, 0.51 sf, 0.0045 fs | all | extracted column | met |
-| column_typ (project) | 0 bits | 0 (signoff sim of column_rw at tt on a copy of the tree with the bench's control ports fixed, 2026-12-26; the CI run of e07f89c stopped this bench because it still gave control its old ports) | tt | extracted column | met; the planted fault makes it miss |
-| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV (worst: ff) | 5 corners, 200 samples | schematic bitcell | met |
-| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV (worst: sf, 1.08 V, -20 C) | 10 conditions, 200 samples | schematic bitcell | met |
-| snm_hold_m4s_mv (project goal) | above 0 mV | 11.8 mV (worst: sf) (cell at 0.86 V supply, 0.60 V ground) | 5 corners, 200 samples | schematic bitcell | met |
-| sa_offset_sigma | at most 8 mV | 5.73 mV | tt, 200 samples | extracted sense amplifier | met |
-| model_access | at most 10% | 2.32% (model 2.347 ns against 2.403 ns) | tt | model, against the whole macro on the extracted column | met |
-| sequencer_bench | 0 failures | 0 | one run (six cycle-count pairs) | model and sequencer RTL in Icarus | met; the planted sequencer fault makes it miss |
+| vssa_bounce (project) | at most 30 mV | 24.4 mV | ss, 100 C | extracted column | met |
+| sleep_settled (project) | at most 10 mV/us | 0.023 tt, 2.06 ss, 0 ff, 2.19 sf, 0.015 fs | all | extracted column | met |
+| column_typ (project) | 0 bits | 0 | tt | extracted column | met; the planted fault makes it miss |
+| snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV | 5 corners, 200 samples | schematic bitcell | met |
+| wm_m4s_mv (goal) | at least 150 mV | 274.6 mV | 10 conditions, 200 samples | schematic bitcell | met |
+| snm_hold_m4s_mv (project goal) | above 0 mV | 11.8 mV (cell at 0.86 V supply, 0.60 V ground) | 5 corners, 200 samples | schematic bitcell | met |
+| sa_offset_sigma | at most 8 mV | 5.93 mV (mean 12.06 mV) | tt, 200 samples | extracted sense amplifier | met |
+| model_access | at most 10% | 0.45% (model 2.101 ns against 2.111 ns) | tt | model, against the whole macro on the extracted column | met |
+| sequencer_bench | 0 failures | 0 | one run (six cycle-count pairs) | model and sequencer RTL in Icarus | met; the planted sequencer faults make it miss |
 | sequencer_reset | 0 unknown outputs | 0 | one run | model and sequencer RTL in Icarus | met |
 | flow_violations | 0 | 0 | one run | sequencer routed by the stock flow | met |
 | flow_slack_slow | at least 0 ns | 0.192 ns (hold; setup 0.761 ns) | slow Liberty, 5% derate | sequencer routed by the stock flow | met |
 | flow_slack_fast | at least 0 ns | 0.100 ns (hold; setup 1.822 ns) | fast Liberty, 5% derate | sequencer routed by the stock flow | met |
-| column_rw (signoff/column.toml) | 0 bits | 0 at every corner (CI run of 49e6d47, redrawn column) | all | extracted column alone | met |
-| column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices; CI run of 49e6d47, redrawn column) | | layout | met; the planted layout fault fails LVS |
+| column_rw (signoff/column.toml) | 0 bits | 0 at every corner | all | extracted column alone | met |
+| column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
 Every whole-macro deck runs with a 0.05 ns step ceiling at every corner. With 0.25 ns the sleep
 run stopped with "timestep too small" where the written case turns the headers off (542.2 ns, at
@@ -116,45 +107,45 @@ of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own
 ### Run times
 
 ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
-run logs of the CI run of 2026-12-26 on commit e07f89c (eight runs at a time on eight cores, so
-each run shares the machine), with the column extracted and the 0.1 ns step ceiling:
+run logs of the CI run of 2026-12-26 on commit ab723a6 (eight runs at a time on eight cores, so
+each run shares the machine; one ngspice run of another deck and a few short ones shared the
+machine as well), with the column extracted and the 0.05 ns step ceiling:
 
 | Run | Iterations | Timepoints | Iterations a timepoint | Analysis time |
 |---|---|---|---|---|
-| pattern, ff | 58,267 | 12,497 | 4.66 | 2297 s |
-| pattern, fs | 50,967 | 9,716 | 5.25 | 2095 s |
-| pattern, sf | 55,651 | 10,624 | 5.24 | 2317 s |
-| pattern, ss | 52,898 | 9,594 | 5.51 | 2077 s |
-| pattern, tt | 55,909 | 11,526 | 4.85 | 2083 s |
-| access, ss, 100 C | 10,219 | 2,025 | 5.05 | 404 s |
-| sleep, ff | 82,775 | 25,990 | 3.18 | 3270 s |
-| sleep, fs | 76,916 | 23,637 | 3.25 | 2617 s |
-| sleep, sf | 80,058 | 24,222 | 3.31 | 2737 s |
-| sleep, ss | 78,541 | 23,445 | 3.35 | 3122 s |
-| sleep, tt | 80,959 | 25,072 | 3.23 | 3192 s |
-| model bench, whole macro at tt | 11,594 | 2,549 | 4.55 | 369 s |
-| model bench, periphery at tt | 12,366 | 2,754 | 4.49 | 183 s |
+| pattern, ff | 62,523 | 14,993 | 4.17 | 2457 s |
+| pattern, fs | 53,393 | 12,329 | 4.33 | 1835 s |
+| pattern, sf | 55,349 | 12,482 | 4.43 | 1924 s |
+| pattern, ss | 55,534 | 12,177 | 4.56 | 2275 s |
+| pattern, tt | 56,318 | 13,234 | 4.26 | 2269 s |
+| pattern, tt, 200 MHz | 50,975 | 10,672 | 4.78 | 1773 s |
+| access, ss, 100 C | 12,297 | 3,009 | 4.09 | 448 s |
+| sleep, ff | 107,506 | 38,665 | 2.78 | 4023 s |
+| sleep, fs | 99,844 | 36,228 | 2.76 | 3761 s |
+| sleep, sf | 101,327 | 36,376 | 2.79 | 3846 s |
+| sleep, ss | 101,804 | 35,980 | 2.83 | 3871 s |
+| sleep, tt | 103,186 | 37,376 | 2.76 | 3903 s |
+| model bench, whole macro at tt | 12,608 | 3,224 | 3.91 | 483 s |
+| model bench, periphery at tt | 12,990 | 3,394 | 3.83 | 186 s |
 
-The 11 whole-macro runs listed used about 465 minutes of analysis time; the pattern run at tt
-and 200 MHz is left out of the table (it was still running when this table was written). The model bench's other decks (one
+The 12 whole-macro runs used about 540 minutes of analysis time, the five sleep runs 323 of them.
+Against the 0.1 ns ceiling of the CI run of e07f89c the pattern runs took about the same number of
+iterations and the sleep runs about a quarter more: the written case's microsecond of sleep, in
+which nothing moves, is held at the ceiling, which alone makes 20,000 of each sleep run's 36,000
+timepoints. The model bench's other decks (one
 column's loads and read path) take under a minute. The flow script takes about 55 s of CPU on two
 threads (46 s user, 8.5 s system, measured with /usr/bin/time on a run by hand of the working
-tree, 2026-12-25), and the sequencer bench's eight Icarus runs a few seconds. The pin timing
+tree, 2026-12-25), and the sequencer bench's Icarus runs a few seconds. The pin timing
 bench of `make pins` is not run by CI: its four runs (signoff sim on a copy of the tree at commit
 a511995's deck, 2026-12-26) took about 31 minutes of CPU at ss and -20 C, where it stops, and
 about 40 minutes at each of the other three conditions.
 
-The CI run on commit e07f89c took 103 minutes of wall time and 600 minutes of user CPU time on
-eight cores (/usr/bin/time). It ended SIGNOFF OPEN for signoff/column.toml and SIGNOFF FAIL for
-signoff/kouretainram.toml, because bench/column_rw.sp still gave the control block its old ports:
-column_typ gave no value, so its planted fault could catch nothing. Commit 96390d6 fixes that
-bench. The other three planted faults were caught. The whole-macro runs
-alone took about 490 minutes of ngspice analysis time, against the aim of about 200 minutes of
-CPU for the whole sign-off run, so CI would not finish within 120 minutes on two cores. This is
-on signoff/pending (ci_time). The goals in the table above (snm_aged_m4s_mv, wm_m4s_mv,
-snm_hold_m4s_mv, split_over_offset) are mean minus 4 sigma (sigma with n - 1) of that run's 200
-samples at each corner, read from its run logs before signoff's own report was written. The design note "Whole-macro run time" gives where the time
-of a whole-macro run goes.
+The CI run on commit ab723a6 took 91 minutes of wall time and 531 minutes of user CPU time on
+eight cores (/usr/bin/time), with one other ngspice run sharing the machine for its first hour;
+the sign-off of signoff/kouretainram.toml took 81 minutes of it (spec 4873 s, faults 410 s).
+That is against the aim of 30 minutes and about 200 minutes of CPU, so CI would not finish
+within 120 minutes on two cores. This is on signoff/pending (ci_time). The design note
+"Whole-macro run time" gives where the time of a whole-macro run goes.
 
 ## Blocks
 
