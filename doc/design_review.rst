@@ -310,8 +310,9 @@ outside CI, and single-device runs at ff.
        sequencer that loses a cycle misses the row.
      - moderate
      - The core's reset is released in the low phase of the cycle in which sleep falls, so
-       the first gated edge is the next rising edge, as before. This needs sleep to fall in
-       the high phase of clk, which the datasheet states.
+       the first gated edge is the next rising edge, as before. The release now waits for
+       the core's rail in any phase, and a fall just too late for an edge starts the wake
+       at the edge after (rows D2 and T3).
      - wake row at ss; sequencer bench counts the edges from sleep falling to ready
    * - G4
      - CI took 72 minutes on eight cores and about 425 CPU minutes, so it would not finish
@@ -371,3 +372,85 @@ column's extraction notes and from the pending list.
        as they need, with bl and blb on the same Metal2 rails through them and the
        control lines across the column on Metal3.
      - the column's DRC and LVS; column size in "Drawn column", section "Floorplan"
+
+Review of the repairs after the second sleep design
+---------------------------------------------------
+
+A review of the design at the second sleep design's landing, from a clean-clone CI run, the
+landed netlists, benches, notes, pending list and datasheet, and reruns of that run's decks
+(the plan's design review, section "Review of the repairs after the second sleep design",
+rows T1 to T4, and five findings). Rows D1 to D5 are the findings. Where a row is not yet
+built, it says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - In the read at ss, 1.08 V and 100 C sae took 0.78 ns from 10% to 90%, and the split
+       at sae was 277 to 317 mV, about 50 times the offset sigma. The split was measured
+       only at ss and 100 C, and the sense delay's chain does not track the cell's read
+       current from corner to corner.
+     - serious
+     - not yet built
+     - not yet built
+   * - D2
+     - sleep falling, or pulsing low, in the low phase of clk was listed as a known miss of
+       the sequencer bench, and the pin table allowed it.
+     - serious
+     - The release of the core's reset waits for the core's awake output, which an
+       unpowered core holds at 0 V; core_off follows the header's gate; the wake's gates
+       are shorter stacks (design note "Sleep falling at any phase of clk").
+     - sequencer bench: the two former known misses as ordinary cases, sleep falling and
+       rising at eight phases, the planted fault "shell_release_ignores_rail"
+   * - D3
+     - column_rw, a met row of the drawn column, was moved to the pending list, and no run
+       measured the cell's write time against the control's write pulse.
+     - serious
+     - column_rw is met again on the redrawn column; the write time row is not yet built.
+     - column_rw at every corner in signoff/column.toml; write time not yet built
+   * - D4
+     - CI took 68 minutes of wall time on eight cores and 103 minutes in an earlier run.
+     - serious
+     - The lock lists the longest runs first; the written case's stopped clock sets no
+       breakpoints. The rest is not yet built.
+     - ci_time on the pending list
+   * - D5
+     - The committed datasheet and pin table were of the design before the second sleep
+       design.
+     - moderate
+     - not yet built
+     - pin_table on the pending list
+   * - T1
+     - Firing sae at 6 times the offset sigma ignores the extracted sense amplifier's mean
+       offset and the plan's floor of 100 mV at sae.
+     - serious
+     - not yet built
+     - not yet built
+   * - T2
+     - A write time taken as the first crossing of the cell's nodes calls a failing write
+       met.
+     - serious
+     - not yet built
+     - not yet built
+   * - T3
+     - A synchroniser on sleep adds a cycle to the wake; without one, a fall just too late
+       for an edge must have the core's rail up by the edge after.
+     - serious
+     - No flop between sleep and the core's header. A fall at least 2.6 ns before an
+       edge at ss is taken at that edge, one 2.4 ns or less before it at the edge after
+       (scripts/sequencer_wake.py).
+     - sleep bench: the settled case drops sleep 4.1 ns after an edge, just too late for
+       the next edge at ss and -20 C, and the wake row is judged on it
+   * - T4
+     - A 60-minute target met by reordering alone leaves CI three hours long on two cores,
+       and a clock stopped by multiplying a pulse source still cuts the step at every edge.
+     - serious
+     - The stopped clock is one piecewise-linear source with the running edges only. The
+       rest is not yet built.
+     - ci_time on the pending list

@@ -24,7 +24,9 @@ module sequencer #(
     logic       dormant_n;
     (* keep *)
     logic       dormant;
+    logic       core_on;
     logic       core_off;
+    logic       awake_n;
     logic       release_set;
     logic       core_rst_n;
     logic       core_reset;
@@ -73,10 +75,10 @@ module sequencer #(
         .Y(dormant_n)
     );
 
-    sg13g2_nor3_1 u_wake (
+    // two pull-ups in series, not three: the fall of sleep starts the wake
+    sg13g2_nor2_1 u_wake (
         .A(sleep),
         .B(sleep),
-        .C(sleep),
         .Y(wake)
     );
 
@@ -90,30 +92,55 @@ module sequencer #(
 
     // core reset
     // The release latch is cleared while the core is off or rst_n is low, and
-    // set in a low phase of clk with the core awake. Sleep falls early in the
-    // high phase, so the core's rail has the rest of that phase to come up,
-    // and the clock hold still clears in the same low phase, which keeps
-    // wake's cycle count. An asleep core never sets the latch, so it cannot
-    // race the dormant latch in the low phase that sets dormant.
+    // set in a low phase of clk once the core reports awake. awake is driven
+    // from the core's own rail, so it sits near 0 V until that rail is up and
+    // the core's reset state has reached its output: the release waits for the
+    // rail whatever the phase in which sleep fell. A rail that comes up in the
+    // high phase is released at the next falling edge, as before, so the clock
+    // hold clears in that low phase and the next edge starts the wake. A rail
+    // that comes up in the low phase is released at once; one that comes up
+    // too close to the next rising edge for the hold to clear is taken by the
+    // edge after it, and the core's gray-coded state then moves by at most one
+    // step at the edge in between. An asleep core reports awake low, so it
+    // never sets the latch and cannot race the dormant latch in the low phase
+    // that sets dormant.
+    // core_off is taken from dormant itself, the header's gate, so that it falls
+    // with the header turning on as sleep falls. Taken from dormant_n, it waited
+    // in a low phase of clk for awake to clear the dormant latch's set input,
+    // three more gates on the wake's path. A nor and a nand with tied inputs keep
+    // two off transistors in series; an o21ai on dormant_n and wake leaked 6 nA
+    // at ff and 100 C against 0.7 nA for the nand.
+    sg13g2_nor2_1 u_core_on (
+        .A(dormant),
+        .B(dormant),
+        .Y(core_on)
+    );
+
     sg13g2_nand3_1 u_core_off (
-        .A(dormant_n),
-        .B(dormant_n),
+        .A(core_on),
+        .B(core_on),
         .C(rst_n),
         .Y(core_off)
     );
 
-    sg13g2_nor4_1 u_release_set (
+    // awake inverted on vdd; a nand with its inputs tied puts two off
+    // transistors in series while the core's rail is off
+    sg13g2_nand2_1 u_awake_n (
+        .A(awake),
+        .B(awake),
+        .Y(awake_n)
+    );
+
+    sg13g2_nor3_1 u_release_set (
         .A(core_off),
-        .B(core_off),
-        .C(asleep),
-        .D(clk),
+        .B(awake_n),
+        .C(clk),
         .Y(release_set)
     );
 
-    sg13g2_nor3_1 u_core_rst_n (
+    sg13g2_nor2_1 u_core_rst_n (
         .A(core_off),
-        .B(core_off),
-        .C(core_reset),
+        .B(core_reset),
         .Y(core_rst_n)
     );
 
@@ -180,8 +207,9 @@ module sequencer_core #(
     input  logic clk,
     input  logic rst_n,
     input  logic sleep,
-    output logic asleep,
-    output logic awake,
+    // nets, so that a testbench can hold them at an unpowered core's 0 V
+    output wire  asleep,
+    output wire  awake,
     output logic soft_on,
     output logic main_on,
     output logic iso_n,

@@ -25,6 +25,12 @@ WAKE_TRIES = 7
 # many before sleep falls
 CLOCK_STOP_AFTER = 8
 CLAMP_GUESS = 0.55
+# The settled case drops sleep this long after an edge, just too late for the next edge
+# at ss and -20 C, so its wake starts one edge later: the worst phase. Sequencer-only runs
+# at ss, 1.08 V and -20 C (schematic, sleep falling from a collapsed core rail) took a fall
+# 3.9 ns after the edge at the next edge and one 4.0 ns after it at the edge after; from the
+# sleep pin the core's rail, awake, the reset release and the clock hold take about 2.8 ns.
+SETTLED_SLEEP_FALL_NS = 4.1
 
 
 def checkerboard(word):
@@ -45,6 +51,8 @@ class Schedule:
         self.access_reads = []
         self.wake_reads = []
         self.clock_stop = None
+        # (pin, edge) -> launch time after the edge before, where it is not LAUNCH_NS
+        self.launch = {}
 
     def edge(self, **values):
         defaults = {"ce": 0, "we": 0, "addr": 0, "din": 0, "sleep": 0, "rst_n": 1}
@@ -75,7 +83,7 @@ class Schedule:
         points = [f"0 {{{values[0]}*vdd}}"]
         for index in range(1, len(values)):
             if values[index] != values[index - 1]:
-                start = f"{index}*per+{LAUNCH_NS}n"
+                start = f"{index}*per+{self.launch.get((name, index + 1), LAUNCH_NS)}n"
                 points.append(f"{{{start}}} {{{values[index - 1]}*vdd}}")
                 points.append(f"{{{start}+{EDGE_PS}p}} {{{values[index]}*vdd}}")
         return " ".join(points)
@@ -141,6 +149,7 @@ def sleep_schedule():
     schedule.idle(SETTLED_EDGES - 2, sleep=1)
     window = (SETTLED_EDGES // 2, SETTLED_EDGES)
     settled_wake = len(schedule.edges) + 1
+    schedule.launch[("sleep", settled_wake)] = SETTLED_SLEEP_FALL_NS
     number = wake_from_sleep(schedule, checkerboard(0))
     schedule.wake_reads.append((settled_wake, number, checkerboard(0)))
     for word in range(1, WORDS):

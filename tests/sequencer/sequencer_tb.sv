@@ -68,9 +68,11 @@ module sequencer_tb #(
 
     // core rail
     // While the header is off the core's state, its clock hold latch, the
-    // clock gate's latch and the flops' view of their reset are forced to X.
-    // RAIL_NS after the header turns on they are released. A reset still
-    // held then gives a reset edge, and one released early leaves the core X.
+    // clock gate's latch and the flops' view of their reset are forced to X,
+    // and the outputs that the shell reads as levels, awake and asleep, sit at
+    // 0 V as an unpowered core's outputs do. RAIL_NS after the header turns on
+    // they are released. A reset still held then gives a reset edge, and one
+    // released early leaves the core X.
     bit core_powered = 1'b0;
     bit core_settled = 1'b0;
     int rail_changes = 0;
@@ -83,6 +85,8 @@ module sequencer_tb #(
         force dut.u_sequencer.u_core.hold = 1'bx;
         force dut.u_sequencer.u_core.hold_n = 1'bx;
         force dut.u_sequencer.u_core.u_clock_gate.int_fwire_int_GATE = 1'bx;
+        force dut.u_sequencer.u_core.awake = 1'b0;
+        force dut.u_sequencer.u_core.asleep = 1'b0;
     endtask
 
     // The clock gate's latch keeps its last value behind the force, so its
@@ -94,6 +98,8 @@ module sequencer_tb #(
         release dut.u_sequencer.u_core.u_clock_gate.int_fwire_int_GATE;
         dut.u_sequencer.u_core.u_clock_gate.notifier = dut.u_sequencer.u_core.u_clock_gate.notifier !== 1'b1;
         release dut.u_sequencer.u_core.reset;
+        release dut.u_sequencer.u_core.awake;
+        release dut.u_sequencer.u_core.asleep;
         core_powered = 1'b1;
     endtask
 
@@ -174,7 +180,9 @@ module sequencer_tb #(
             end
         end
 
-        gated_expected = rst_n === 1'b1 && !(phase == ASLEEP && sleep === 1'b1);
+        // the wake's first step waits for the core's rail: a rail that is not up
+        // at this edge leaves the step to a later one
+        gated_expected = rst_n === 1'b1 && !(phase == ASLEEP && (sleep === 1'b1 || !core_powered));
         if (gated_expected) begin
             case (phase)
                 ASLEEP: begin
@@ -446,10 +454,8 @@ module sequencer_tb #(
         for (int target = 0; target < 6; target++) read_word(4'(target));
         idle(2);
 
-        // Known misses, run last. sleep falling or pulsing low in the low phase of clk
-        // lets the shell release the core's reset before the core's rail is up, so the
-        // core comes up unknown. The datasheet asks sleep to fall in the high phase.
-        known_miss_case = 1'b1;
+        // sleep falling, or pulsing low, in the low phase of clk: the release
+        // waits for the core's rail
         case_name = "wake with sleep falling in the low phase";
         enter_sleep();
         idle(2);
@@ -457,21 +463,53 @@ module sequencer_tb #(
         sleep = 1'b0;
         @(posedge clk);
         #1;
-        idle(WAKE_EDGES - 1);
+        idle(WAKE_EDGES);
         read_word(4'd5);
         read_word(4'd1);
 
-        case_name = "sleep rising in the low phase while asleep";
-        enter_sleep();
-        #6;
-        sleep = 1'b0;
-        #2;
-        sleep = 1'b1;
-        @(posedge clk);
-        #1;
-        idle(2);
-        wake();
-        read_word(4'd1);
+        // The pulse ends before the bench's rail is up and, in the second case,
+        // after it. Neither ends RAIL_NS after it began, since the rail model and
+        // the stimulus would then change at one instant, which a zero-delay
+        // simulation leaves unordered.
+        for (int late = 0; late < 2; late++) begin
+            case_name = $sformatf("sleep pulsing low in the low phase while asleep, %s the rail is up",
+                                  late ? "ending after" : "ending before");
+            enter_sleep();
+            #6;
+            sleep = 1'b0;
+            #(late ? RAIL_NS + 0.5 : RAIL_NS - 0.5);
+            sleep = 1'b1;
+            @(posedge clk);
+            #1;
+            idle(2);
+            wake();
+            read_word(4'd1);
+        end
+
+        // sleep falling and rising at eight phases of the period, half an eighth
+        // off each eighth so that no change meets an edge of clk
+        for (int eighth = 0; eighth < 8; eighth++) begin
+            case_name = $sformatf("wake with sleep falling %0d.5 eighths after the edge", eighth);
+            enter_sleep();
+            idle(1);
+            @(posedge clk);
+            #((eighth + 0.5) * PERIOD_NS / 8.0);
+            sleep = 1'b0;
+            @(posedge clk);
+            #1;
+            idle(WAKE_EDGES);
+            read_word(4'd5);
+            case_name = $sformatf("sleep rising %0d.5 eighths after the edge", eighth);
+            @(posedge clk);
+            #((eighth + 0.5) * PERIOD_NS / 8.0);
+            sleep = 1'b1;
+            @(posedge clk);
+            #1;
+            idle(4);
+            if (dormant !== 1'b1 || core_powered || core_rst_n !== 1'b0) fail("core not dormant after sleep entry");
+            wake();
+            read_word(4'd1);
+        end
 
         $display("known_misses = %0d", known_misses);
         $display("failures = %0d", failures);
