@@ -412,8 +412,11 @@ built, it says so.
      - column_rw, a met row of the drawn column, was moved to the pending list, and no run
        measured the cell's write time against the control's write pulse.
      - serious
-     - column_rw is met again on the redrawn column; the write time row is not yet built.
-     - column_rw at every corner in signoff/column.toml; write time not yet built
+     - column_rw is met again on the redrawn column. bench/write_time.sp finds each
+       sample's shortest wordline pulse that writes cell 0 both ways and holds (design
+       note "Write time").
+     - column_rw at every corner in signoff/column.toml; write_time_ss, write_time_sf and
+       write_pulse
    * - D4
      - CI took 68 minutes of wall time on eight cores and 103 minutes in an earlier run.
      - serious
@@ -436,8 +439,10 @@ built, it says so.
      - A write time taken as the first crossing of the cell's nodes calls a failing write
        met.
      - serious
-     - not yet built
-     - not yet built
+     - A write passes only when each node of the cell is past 70% or 30% of the supply on
+       the new side 1 ns after the wordline has fallen; the slowest of 200 samples at ss
+       and at sf, -20 C, is held at 0.4 ns and the control's pulse at 0.6 ns or more.
+     - write_time_ss, write_time_sf and write_pulse
    * - T3
      - A synchroniser on sleep adds a cycle to the wake; without one, a fall just too late
        for an edge must have the core's rail up by the edge after.

@@ -295,6 +295,27 @@ def split_checks(lines, edges, first, last):
     lines.append("")
 
 
+def write_pulse_checks(lines, schedule):
+    """The shortest wordline pulse of the writes to word 0, between its 50% points at wl0."""
+    edges = [number for number, entry in enumerate(schedule.edges, start=1)
+             if entry["ce"] and entry["we"] and entry["addr"] == 0]
+    lines.append("* the control's write pulse at the wordline, for the write time rows")
+    lines.append("let write_pulse = 1")
+    lines.append("compose pulse_edges values " + " ".join(str(n) for n in edges))
+    lines.append("let index = 0")
+    lines.append("while index lt length(pulse_edges)")
+    lines.append("  let start = pulse_edges[index]*per")
+    # a failed measure keeps its old value, so a wordline that never moves gives no pulse
+    lines.append("  let wl_up = 0")
+    lines.append("  let wl_down = 0")
+    lines.append("  meas tran wl_up when v(xmacro.wl0)=$&half rise=1 td=$&start")
+    lines.append("  meas tran wl_down when v(xmacro.wl0)=$&half fall=1 td=$&start")
+    lines.append("  let write_pulse = min(write_pulse, wl_down - wl_up)")
+    lines.append("  let index = index + 1")
+    lines.append("end")
+    lines.append("let write_pulse_ns = write_pulse*1e9")
+
+
 def control_start(lines, stop_edges, saves):
     lines.append(".control")
     lines.append("set num_threads=1")
@@ -365,8 +386,10 @@ def pattern_deck(path):
     lines.append("* power-up contents: the inverse of the first data written to each word")
     cell_contents(lines, first_writes_inverted(schedule))
     powered_periphery(lines)
-    saves = ["clk", "i(vmacro)"] + [f"dout{b}" for b in range(BITS)]
+    saves = ["clk", "i(vmacro)", "xmacro.wl0"] + [f"dout{b}" for b in range(BITS)]
     control_start(lines, len(schedule.edges) + 1, saves)
+    lines.append("")
+    write_pulse_checks(lines, schedule)
     lines.append("")
     lines.append("* reads, then dout held through the write after each alternating read")
     read_checks(lines, schedule.reads, "read_errors")
@@ -387,6 +410,7 @@ def pattern_deck(path):
     lines.append('echo "errors = $&errors"')
     lines.append('echo "power_mw = $&power_mw"')
     lines.append('echo "access_ns = $&access_ns"')
+    lines.append('echo "write_pulse_ns = $&write_pulse_ns"')
     lines.append(".endc")
     lines.append(".end")
     path.write_text("\n".join(lines) + "\n")

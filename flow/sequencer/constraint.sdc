@@ -30,12 +30,13 @@ set_false_path -hold -through [get_pins u_core.u_clk_hold/A]
 
 # dormant and release latches of the shell
 # clk only opens their set gates in the low phase, as for the clock hold latch.
-set_disable_timing -from D -to Y [get_cells {u_dormant_set u_release_set}]
+set_disable_timing -from D -to Y [get_cells u_dormant_set]
+set_disable_timing -from C -to Y [get_cells u_release_set]
 
 # Each latch is cut at its feedback arc. The core's awake closes a loop from
 # the core's reset through the dormant latch back to the reset, so that set
 # input is cut too, and sleep entry is left untimed.
 set_disable_timing -from A1 -to Y [get_cells u_dormant]
 set_disable_timing -from A2 -to Y [get_cells u_dormant]
-set_disable_timing -from C -to Y [get_cells u_core_rst_n]
+set_disable_timing -from B -to Y [get_cells u_core_rst_n]
 set_disable_timing -from C -to Y [get_cells u_dormant_set]
