@@ -19,7 +19,7 @@ write time: the shortest wordline pulse after which one cell of the drawn column
 .include netlist/bitcell.spice
 
 * source pulse width, searched; the edges of each write
-.param pw=0.6n
+.param pw=0.42n
 .param t0=1n
 .param t1=4.2n
 .csparam t0={t0}
@@ -119,11 +119,11 @@ let low = 0.3*vsup
 let half = 0.5*vsup
 let check0 = 0
 let check1 = 0
-* a bisection between 100 ps at the source, taken to fail, and 600 ps, taken to pass;
-* five trials leave 16 ps, and the figure is the cell's pulse in the shortest trial that
+* a bisection between 100 ps at the source, taken to fail, and 420 ps, taken to pass;
+* four trials leave 20 ps, and the figure is the cell's pulse in the shortest trial that
 * passed. A run in which no trial passes has no figure and fails.
 let fail_ps = 100
-let pass_ps = 600
+let pass_ps = 420
 let steps = 0
 let passing = 0
 let width_ps = (fail_ps + pass_ps)/2
@@ -132,7 +132,7 @@ let width_s = 0
 let cell_pulse = 0
 let wl_up = 0
 let wl_down = 0
-while steps lt 5
+while steps lt 4
   let width_s = width_ps*1e-12
   alterparam pw = $&width_s
   reset
@@ -156,7 +156,7 @@ while steps lt 5
   let steps = steps + 1
 end
 if cell_pulse le 0
-  echo error: no trial up to 600 ps at the source wrote cell 0 both ways
+  echo error: no trial up to 420 ps at the source wrote cell 0 both ways
   quit 1
 end
 let write_time_ns = cell_pulse*1e9

@@ -16,15 +16,15 @@ Bench
    the row on it, and the write driver turns on with the wordline. A write passes when, 1 ns
    after the wordline has fallen, each node of the cell is past 70% or 30% of the supply on
    the new side, so a node that crosses half supply and flips back fails, and so does a cell
-   still near its metastable point. Five trials bisect the source's pulse between 100 ps and
-   600 ps (16 ps), and the figure is the wordline pulse at the cell, between its 50% points,
+   still near its metastable point. Four trials bisect the source's pulse between 100 ps and
+   420 ps (20 ps), and the figure is the wordline pulse at the cell, between its 50% points,
    of the shortest trial that passed. Each run is one mismatch sample. A step ceiling of
    20 ps is needed: with 50 ps the same sample passed one bisection step shorter (0.233 ns
    against 0.253 ns), and with 10 ps it gave 0.253 ns again (one sample at ss, ngspice on the
    run's deck, 2026-12-26).
 
 Figures so far (signoff sim of write_time with 20 samples, ss and sf, 1.08 V, -20 C,
-2026-12-26, extracted column)
+2026-12-26, extracted column; the bench then took five trials between 100 and 600 ps)
    ======  =================  =======
    Corner  Write time, range  Sigma
    ======  =================  =======
