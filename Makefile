@@ -31,8 +31,10 @@ else ifeq ($(ONLY),wm)
 	signoff sim $(CONFIG) write_margin --corner $(CORNERS) --at vdd=1.08,1.32 --at temp=-20 --samples 200
 else ifeq ($(ONLY),offset)
 	signoff sim $(CONFIG) sa_offset --corner tt --samples 200
+else ifeq ($(ONLY),wt)
+	signoff sim $(CONFIG) write_time --corner ss,sf --samples 200
 else
-	$(error ONLY must be snm, wm or offset)
+	$(error ONLY must be snm, wm, offset or wt)
 endif
 
 test: build column_layout

@@ -102,7 +102,7 @@ extreme of resistors and capacitors), on the schematic column of 2026-12-24. No 
 every row judged was met; the table is in doc/crossings.rst.
 
 CI runs every mismatch row with the 200 fixed-seed samples that the lock sets, at each corner
-of the row. `make corners ONLY=snm|wm|offset` runs the same samples on their own.
+of the row. `make corners ONLY=snm|wm|offset|wt` runs the same samples on their own.
 
 ### Run times
 
