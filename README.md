@@ -23,13 +23,15 @@ in a ready flag.
 
 The macro configuration simulates the drawn column from its extracted netlist, with the row
 decoder, control, power header and sequencer on their schematics. The Source column says which.
-The figures in the table come from the CI run of 2026-12-26 on commit ab723a6 (`bash .ci/run` on a
+The figures in the table come from the CI run of 2026-12-26 on commit dc42f26 (`bash .ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` whole on both configurations), on the
 redrawn column (bitline wiring of 11 fF each, below), unless the row names another run. Both
-configurations ended SIGNOFF PASS: signoff/kouretainram.toml with 20 of 20 spec items, the four
-goals and all four planted faults, and signoff/column.toml with DRC, LVS, extraction, column_rw
-at every corner and its planted layout fault. The whole-macro decks run with a 0.05 ns step
-ceiling (below). doc/datasheet.md is the one that this run generated (`make datasheet`).
+configurations ended SIGNOFF PASS: signoff/kouretainram.toml with 23 of 23 spec items, the four
+goals and all five planted faults, and signoff/column.toml with DRC, LVS, extraction, column_rw
+at every corner and its planted layout fault. The CI run before it, on commit ab723a6 (before the
+sequencer change and the write time rows below), also ended SIGNOFF PASS on both. The
+whole-macro decks run with a 0.05 ns step ceiling (below). doc/datasheet.md is the one that the
+run of dc42f26 generated (`make datasheet`).
 signoff labels every row "on the schematic" in its table, because the blocks other than the
 column are not drawn; the run decks hold the extracted column. Rows that are not met are on
 signoff/pending with their reasons. The 40 mean and sigma rows of the 200-sample runs, which
@@ -41,29 +43,32 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | pattern: errors at 150 MHz | 0 bits | 0 at every corner | all | extracted column | met |
 | pattern_200mhz | 0 bits | 0 | tt | extracted column | met |
 | power | 0.6 mW | 0.537 mW | tt | extracted column | met |
-| access | 4.0 ns | 3.36 ns | ss, 100 C | extracted column | met; the planted sense enable fault makes it miss |
+| access | 4.0 ns | 3.35 ns | ss, 100 C | extracted column | met; the planted sense enable fault makes it miss |
 | vddp_droop (project) | at least 0.9936 V | 1.0279 V | ss, 100 C | extracted column | met |
 | sense_split (project, recorded) | none | 533 mV | ss, 100 C | extracted column | recorded |
 | split_over_offset (project goal) | at least 6 | 89.9 (533 mV over 5.93 mV) | ss split over tt sigma | extracted column | met |
-| sleep_current | 300 nA | 280.5 nA | ff | extracted column | met |
+| sleep_current | 300 nA | 288.7 nA | ff | extracted column | met |
 | retention | 0 bits | 0 at every corner | all | extracted column | met |
-| wake | 40 ns | 35.98 ns | ss | extracted column | met |
+| wake | 40 ns | 39.03 ns from a fall 4.1 ns after an edge, just too late for the next edge (the worst phase is at most 0.2 ns earlier); 35.98 ns from a fall 0.5 ns after an edge | ss | extracted column | met |
 | vdda_sleep_floor (project) | at least 0.86 V | 1.068 tt, 0.955 ss, 1.147 ff, 0.960 sf, 0.892 fs | all | extracted column | met |
 | vssa_sleep_ceiling (project) | at most 0.60 V | 0.420 tt, 0.471 ss, 0.535 ff, 0.571 sf, 0.377 fs | all | extracted column | met |
 | retention_level (project) | at least 0.26 V | 0.648 tt, 0.484 ss, 0.613 ff, 0.389 sf, 0.515 fs | all | extracted column | met |
 | vssa_bounce (project) | at most 30 mV | 24.4 mV | ss, 100 C | extracted column | met |
-| sleep_settled (project) | at most 10 mV/us | 0.023 tt, 2.06 ss, 0 ff, 2.19 sf, 0.015 fs | all | extracted column | met |
+| sleep_settled (project) | at most 10 mV/us | 0.023 tt, 2.06 ss, 0 ff, 2.19 sf, 0.014 fs | all | extracted column | met |
 | column_typ (project) | 0 bits | 0 | tt | extracted column | met; the planted fault makes it miss |
+| write_time_ss (project) | at most 0.4 ns | 0.281 ns (mean 0.252, sigma 0.012) | ss, 200 samples | extracted column | met |
+| write_time_sf (project) | at most 0.4 ns | 0.234 ns (mean 0.212, sigma 0.010) | sf, 200 samples | extracted column | met |
+| write_pulse (project) | at least 0.6 ns | 0.831 ns sf, 0.989 ns ss | ss, sf | extracted column | met |
 | snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV | 5 corners, 200 samples | schematic bitcell | met |
 | wm_m4s_mv (goal) | at least 150 mV | 274.6 mV | 10 conditions, 200 samples | schematic bitcell | met |
 | snm_hold_m4s_mv (project goal) | above 0 mV | 11.8 mV (cell at 0.86 V supply, 0.60 V ground) | 5 corners, 200 samples | schematic bitcell | met |
 | sa_offset_sigma | at most 8 mV | 5.93 mV (mean 12.06 mV) | tt, 200 samples | extracted sense amplifier | met |
-| model_access | at most 10% | 0.45% (model 2.101 ns against 2.111 ns) | tt | model, against the whole macro on the extracted column | met |
-| sequencer_bench | 0 failures | 0 | one run (six cycle-count pairs) | model and sequencer RTL in Icarus | met; the planted sequencer faults make it miss |
+| model_access | at most 10% | 0.12% (model 2.108 ns against 2.111 ns) | tt | model, against the whole macro on the extracted column | met |
+| sequencer_bench | 0 failures | 0, with sleep falling and rising at eight phases | one run (six cycle-count pairs) | model and sequencer RTL in Icarus | met; each of the three planted sequencer faults makes it miss |
 | sequencer_reset | 0 unknown outputs | 0 | one run | model and sequencer RTL in Icarus | met |
 | flow_violations | 0 | 0 | one run | sequencer routed by the stock flow | met |
-| flow_slack_slow | at least 0 ns | 0.192 ns (hold; setup 0.761 ns) | slow Liberty, 5% derate | sequencer routed by the stock flow | met |
-| flow_slack_fast | at least 0 ns | 0.100 ns (hold; setup 1.822 ns) | fast Liberty, 5% derate | sequencer routed by the stock flow | met |
+| flow_slack_slow | at least 0 ns | 0.193 ns (hold; setup 0.791 ns) | slow Liberty, 5% derate | sequencer routed by the stock flow | met |
+| flow_slack_fast | at least 0 ns | 0.108 ns (hold; setup 1.828 ns) | fast Liberty, 5% derate | sequencer routed by the stock flow | met |
 | column_rw (signoff/column.toml) | 0 bits | 0 at every corner | all | extracted column alone | met |
 | column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
@@ -107,45 +112,45 @@ of the row. `make corners ONLY=snm|wm|offset|wt` runs the same samples on their 
 ### Run times
 
 ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
-run logs of the CI run of 2026-12-26 on commit ab723a6 (eight runs at a time on eight cores, so
-each run shares the machine; one ngspice run of another deck and a few short ones shared the
-machine as well), with the column extracted and the 0.05 ns step ceiling:
+run logs of the CI run of 2026-12-26 on commit dc42f26 (eight runs at a time on eight cores, so
+each run shares the machine), with the column extracted and the 0.05 ns step ceiling:
 
 | Run | Iterations | Timepoints | Iterations a timepoint | Analysis time |
 |---|---|---|---|---|
-| pattern, ff | 62,523 | 14,993 | 4.17 | 2457 s |
-| pattern, fs | 53,393 | 12,329 | 4.33 | 1835 s |
-| pattern, sf | 55,349 | 12,482 | 4.43 | 1924 s |
-| pattern, ss | 55,534 | 12,177 | 4.56 | 2275 s |
-| pattern, tt | 56,318 | 13,234 | 4.26 | 2269 s |
-| pattern, tt, 200 MHz | 50,975 | 10,672 | 4.78 | 1773 s |
-| access, ss, 100 C | 12,297 | 3,009 | 4.09 | 448 s |
-| sleep, ff | 107,506 | 38,665 | 2.78 | 4023 s |
-| sleep, fs | 99,844 | 36,228 | 2.76 | 3761 s |
-| sleep, sf | 101,327 | 36,376 | 2.79 | 3846 s |
-| sleep, ss | 101,804 | 35,980 | 2.83 | 3871 s |
-| sleep, tt | 103,186 | 37,376 | 2.76 | 3903 s |
-| model bench, whole macro at tt | 12,608 | 3,224 | 3.91 | 483 s |
-| model bench, periphery at tt | 12,990 | 3,394 | 3.83 | 186 s |
+| pattern, ff | 62,390 | 14,982 | 4.16 | 1832 s |
+| pattern, fs | 53,529 | 12,330 | 4.34 | 1641 s |
+| pattern, sf | 55,341 | 12,483 | 4.43 | 1703 s |
+| pattern, ss | 55,518 | 12,182 | 4.56 | 1711 s |
+| pattern, tt | 56,613 | 13,346 | 4.24 | 1735 s |
+| pattern, tt, 200 MHz | 50,824 | 10,627 | 4.78 | 1575 s |
+| access, ss, 100 C | 12,289 | 3,010 | 4.08 | 500 s |
+| sleep, ff | 107,229 | 38,681 | 2.77 | 3227 s |
+| sleep, fs | 99,900 | 36,237 | 2.76 | 2958 s |
+| sleep, sf | 101,355 | 36,386 | 2.79 | 3037 s |
+| sleep, ss | 101,369 | 35,964 | 2.82 | 3015 s |
+| sleep, tt | 103,193 | 37,381 | 2.76 | 3082 s |
+| model bench, whole macro at tt | 12,546 | 3,228 | 3.89 | 521 s |
+| model bench, periphery at tt | 12,932 | 3,387 | 3.82 | 203 s |
 
-The 12 whole-macro runs used about 540 minutes of analysis time, the five sleep runs 323 of them.
+The 12 whole-macro runs used about 434 minutes of analysis time, the five sleep runs 255 of them.
 Against the 0.1 ns ceiling of the CI run of e07f89c the pattern runs took about the same number of
 iterations and the sleep runs about a quarter more: the written case's microsecond of sleep, in
 which nothing moves, is held at the ceiling, which alone makes 20,000 of each sleep run's 36,000
-timepoints. The model bench's other decks (one
-column's loads and read path) take under a minute. The flow script takes about 55 s of CPU on two
-threads (46 s user, 8.5 s system, measured with /usr/bin/time on a run by hand of the working
-tree, 2026-12-25), and the sequencer bench's Icarus runs a few seconds. The pin timing
-bench of `make pins` is not run by CI: its four runs (signoff sim on a copy of the tree at commit
-a511995's deck, 2026-12-26) took about 31 minutes of CPU at ss and -20 C, where it stops, and
-about 40 minutes at each of the other three conditions.
+timepoints. The 400 write time runs (four transients of the extracted column each) and the
+model bench's other decks (one column's loads and read path) take under a minute each. The flow
+script takes about 55 s of CPU on two threads (46 s user, 8.5 s system, measured with
+/usr/bin/time on a run by hand of the working tree, 2026-12-25), and the sequencer bench's Icarus
+runs a few seconds. The pin timing bench of `make pins` is not run by CI: its four runs (signoff
+sim on a copy of the tree at commit a511995's deck, 2026-12-26) took about 31 minutes of CPU at
+ss and -20 C, where it stops, and about 40 minutes at each of the other three conditions.
 
-The CI run on commit ab723a6 took 91 minutes of wall time and 531 minutes of user CPU time on
-eight cores (/usr/bin/time), with one other ngspice run sharing the machine for its first hour;
-the sign-off of signoff/kouretainram.toml took 81 minutes of it (spec 4873 s, faults 410 s).
-That is against the aim of 30 minutes and about 200 minutes of CPU, so CI would not finish
-within 120 minutes on two cores. This is on signoff/pending (ci_time). The design note
-"Whole-macro run time" gives where the time of a whole-macro run goes.
+The CI run on commit dc42f26 took 86 minutes of wall time and 612 minutes of user CPU time on
+eight cores (/usr/bin/time), with no other simulation on the machine; the sign-off of
+signoff/kouretainram.toml took 83 minutes of it (spec 4464 s, faults 508 s). The run of ab723a6
+took 91 minutes and 531 minutes of user CPU with another ngspice run sharing the machine. That
+is against the aim of 30 minutes and about 200 minutes of CPU, so CI would not finish within 120
+minutes on two cores. This is on signoff/pending (ci_time). The design note "Whole-macro run
+time" gives where the time of a whole-macro run goes.
 
 ## Blocks
 
@@ -169,6 +174,22 @@ bitlines float. The sequencer is a shell on vdd (dormant latch, the core's heade
 isolation) around a core on its own rail (vdds) that is switched off in sleep, so clk drives
 only an unpowered block then. The design note "Sleep current, second design" gives the
 sleep current by branch.
+
+sleep may fall at any phase of clk. The shell releases the core's reset, in a low phase of clk,
+only once the core's awake output is high, and awake is driven from the core's own rail, so the
+release waits for that rail whatever the phase. At ss a fall at least 2.6 ns before a rising edge
+is taken at that edge and one 2.4 ns or less before it at the edge after, so the longest wake
+follows a fall just too late for an edge. The sleep bench's settled case drops sleep there, 4.1 ns
+after an edge, and the written case 0.5 ns after one (design note "Sleep falling at any phase of
+clk", with the sweep of scripts/sequencer_wake.py). The sequencer bench runs sleep falling and
+rising at eight phases of the period.
+
+bench/write_time.sp finds, for each mismatch sample, the shortest wordline pulse after which a
+cell of the drawn column keeps what was written both ways, with its bitlines and write driver; a
+node that crosses half supply and flips back is a failed write. The rows write_time_ss and
+write_time_sf hold the slowest of 200 samples at 0.4 ns at ss and sf (1.08 V, -20 C), and
+write_pulse holds the control's pulse at the wordline, measured in the pattern bench, at 0.6 ns
+there, so the pulse is at least 1.5 times the write time (design note "Write time").
 
 Estimated wire loads are kept in netlist/wire_loads.spice and are instanced at the level above
 each block. netlist/sequencer.spice is generated from rtl/sequencer.sv on the kit's standard cells
