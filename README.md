@@ -182,7 +182,9 @@ is taken at that edge and one 2.4 ns or less before it at the edge after, so the
 follows a fall just too late for an edge. The sleep bench's settled case drops sleep there, 4.1 ns
 after an edge, and the written case 0.5 ns after one (design note "Sleep falling at any phase of
 clk", with the sweep of scripts/sequencer_wake.py). The sequencer bench runs sleep falling and
-rising at eight phases of the period.
+rising at eight phases of the period. During a wake, before ready, all sixteen dout pins pulse
+while sae is still high on the rising vddp, to 0.59 V at sf; the cause is found and the fix is
+not yet made (design note "dout pulse at wake, crossing half supply at sf").
 
 bench/write_time.sp finds, for each mismatch sample, the shortest wordline pulse after which a
 cell of the drawn column keeps what was written both ways, with its bitlines and write driver; a
