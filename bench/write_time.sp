@@ -16,6 +16,7 @@ write time: the shortest wordline pulse after which one cell of the drawn column
 .include netlist/wire_loads.spice
 .include netlist/column.spice
 * the other columns' row 0 cells; the bitcell is drawn only inside the column
+* (the wordline drive below is that of bench/column_alone.sp)
 .include netlist/bitcell.spice
 
 * source pulse width, searched; the edges of each write
@@ -33,6 +34,7 @@ vbench vbench 0 {vdd}
 * 0.7 ns between the two writes
 vpre pre_src 0 pwl(0 0 {t0-0.55n} 0 {t0-0.45n} {vdd} {t1-1.35n} {vdd} {t1-1.25n} 0
 + {t1-0.55n} 0 {t1-0.45n} {vdd})
+* buf_8: the control's precharge driver, which drives all sixteen columns' pre_n
 xbpre pre_n pre_src vbench 0 sg13g2_buf_8
 * the write driver turns on with the wordline, as the control turns wen on with wl_en
 * (at tt wen rises 0.87 ns and wl_en 0.83 ns after the edge, and the wordline gate adds
@@ -40,9 +42,11 @@ xbpre pre_n pre_src vbench 0 sg13g2_buf_8
 * the bitlines precharge
 vwen wen_src 0 pwl(0 0 {t0-50p} 0 {t0+50p} {vdd} {t0+1.2n} {vdd} {t0+1.3n} 0
 + {t1-50p} 0 {t1+50p} {vdd})
+* buf_4: the control's wen driver
 xbwen wen wen_src vbench 0 sg13g2_buf_4
 * data: a zero for the first write, a one for the second
 vdin din_src 0 pwl(0 0 {t1-1.35n} 0 {t1-1.25n} {vdd})
+* buf_4: the control's write-data drive strength
 xbdin wd0 din_src vbench 0 sg13g2_buf_4
 viso iso 0 0
 vsae sae 0 0
@@ -56,6 +60,7 @@ vselect select 0 {vdd}
 xwire_wl0 wl0 0 wire_wordline
 
 xcol wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n wen wd0 sae iso q vdd vdd 0 0 column
+* dout load as in the macro benches: the pin route and 10 fF
 xwire_q q 0 wire_pin
 cq q 0 10f
 

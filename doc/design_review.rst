@@ -449,7 +449,7 @@ built, it says so.
      - serious
      - No flop between sleep and the core's header. A fall at least 2.6 ns before an
        edge at ss is taken at that edge, one 2.4 ns or less before it at the edge after
-       (scripts/sequencer_wake.py).
+       (scripts/sequencer_wake.py on the sequencer's schematic, commit 8a85de6).
      - sleep bench: the settled case drops sleep 4.1 ns after an edge, just too late for
        the next edge at ss and -20 C, and the wake row is judged on it
    * - T4

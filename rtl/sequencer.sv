@@ -131,6 +131,8 @@ module sequencer #(
         .Y(awake_n)
     );
 
+    // a nor3, not a nor4 with core_off twice: one pull-up fewer on the wake's
+    // path, and core_off and awake_n still put two off pmos in series in sleep
     sg13g2_nor3_1 u_release_set (
         .A(core_off),
         .B(awake_n),
@@ -138,6 +140,8 @@ module sequencer #(
         .Y(release_set)
     );
 
+    // a nor2, not a nor3 with core_off twice: the release's last pull-up on the
+    // wake's path; core_off and core_reset are both high in sleep
     sg13g2_nor2_1 u_core_rst_n (
         .A(core_off),
         .B(core_reset),

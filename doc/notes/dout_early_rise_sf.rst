@@ -11,7 +11,8 @@ What was seen
 
 Where
    A copy of the sleep deck of the CI run of dc42f26 at sf, cut after edge 56 and saving the
-   control lines and every dout (ngspice, one run, 2026-12-26): sleep falls at 270.98 ns, the
+   control lines and every dout (ngspice, one run, 2026-12-26, extracted column, the other
+   blocks on their schematics): sleep falls at 270.98 ns, the
    soft header turns on 4 ns later and vddp rises. From about 8 to 9.5 ns after the fall, with
    vddp near 0.75 V, all sixteen dout pins rise together to 0.59 V and fall back to 0 V when sae
    falls; ready rises 23.7 ns after the fall. iso is high throughout.

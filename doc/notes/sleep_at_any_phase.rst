@@ -46,8 +46,8 @@ Fix
 Phase at which the wake slips by an edge
    scripts/sequencer_wake.py runs the sequencer alone (schematic) from a collapsed core rail,
    with sleep falling at a chosen time after a rising edge (source time; the sleep pin follows
-   about 0.19 ns later). At ss, 1.08 V and -20 C (runs of 2026-12-26 on this tree, while the
-   CI run of ab723a6 shared the machine):
+   about 0.19 ns later). At ss, 1.08 V and -20 C (runs of 2026-12-26 on the sequencer netlist
+   of commit 8a85de6, schematic, while the CI run of ab723a6 shared the machine):
 
    =====  =========  =======  ===============  =========  ==============
    Phase  Sleep pin  Release  vdds at release  clk_gated  Wake starts at
@@ -79,5 +79,11 @@ Phase at which the wake slips by an edge
 
 Cost
    The shell gains a nor2 and a nand2. The sequencer in the sleep state, alone at ff, 1.32 V
-   and 100 C with clk held low, leaks 38.9 nA against 34.0 nA before (one run each, the
-   sequencer of this tree and of ab723a6).
+   and 100 C with clk held low, leaks 38.9 nA against 34.0 nA before (one ngspice run each,
+   schematic, the sequencer of commit 8a85de6 and of ab723a6). The whole macro's sleep current
+   at ff rose from 280.5 nA (CI run of ab723a6) to 288.7 nA (CI run of dc42f26), extracted
+   column, against at most 300 nA.
+
+   On the whole macro (extracted column) the settled case's wake at ss, from sleep falling
+   4.1 ns after an edge, is 39.03 ns, and the written case's, from 0.5 ns after an edge,
+   35.98 ns (CI run of dc42f26).

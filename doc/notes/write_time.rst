@@ -37,6 +37,11 @@ Figures so far (signoff sim of write_time with 20 samples, ss and sf, 1.08 V, -2
    outputs loaded by estimated capacitors (schematic, one run each, not kept), is 0.924 ns at
    ss and 0.773 ns at sf, both at 1.08 V and -20 C, and 0.670 ns at tt.
 
+CI figures (run of dc42f26, extracted column, 200 samples each)
+   The slowest sample needs 0.281 ns at ss (mean 0.252 ns, sigma 11.9 ps) and 0.234 ns at sf
+   (mean 0.212 ns, sigma 9.8 ps). The control's pulse at the wordline in the pattern bench is
+   0.989 ns at ss and 0.831 ns at sf.
+
 Rows
    write_time_ss and write_time_sf take the slowest of 200 samples against at most 0.4 ns,
    and write_pulse takes the control's pulse at the wordline in the pattern bench (the

@@ -178,12 +178,14 @@ sleep current by branch.
 sleep may fall at any phase of clk. The shell releases the core's reset, in a low phase of clk,
 only once the core's awake output is high, and awake is driven from the core's own rail, so the
 release waits for that rail whatever the phase. At ss a fall at least 2.6 ns before a rising edge
-is taken at that edge and one 2.4 ns or less before it at the edge after, so the longest wake
+is taken at that edge and one 2.4 ns or less before it at the edge after (scripts/sequencer_wake.py
+on the sequencer's schematic, commit 8a85de6), so the longest wake
 follows a fall just too late for an edge. The sleep bench's settled case drops sleep there, 4.1 ns
 after an edge, and the written case 0.5 ns after one (design note "Sleep falling at any phase of
 clk", with the sweep of scripts/sequencer_wake.py). The sequencer bench runs sleep falling and
 rising at eight phases of the period. During a wake, before ready, all sixteen dout pins pulse
-while sae is still high on the rising vddp, to 0.59 V at sf; the cause is found and the fix is
+while sae is still high on the rising vddp, to 0.59 V at sf (a copy of the sleep deck of the CI
+run of dc42f26, extracted column); the cause is found and the fix is
 not yet made (design note "dout pulse at wake, crossing half supply at sf").
 
 bench/write_time.sp finds, for each mismatch sample, the shortest wordline pulse after which a
