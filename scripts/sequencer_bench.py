@@ -108,8 +108,15 @@ def main():
               f"{misses[0]} checks missed in the cases listed as known misses")
         failures += count
 
-    output = simulate("reset_tb", "tests/sequencer/reset_tb.sv", {}, build, models, "reset_tb")
-    unknown = figure(output, "unknown_outputs", "reset_tb")
+    # rst_n driven low after time zero, then low from time zero by its declaration
+    unknown = 0
+    for from_time_zero in (0, 1):
+        label = f"reset_tb_from_time_zero{from_time_zero}"
+        output = simulate("reset_tb", "tests/sequencer/reset_tb.sv", {"FROM_TIME_ZERO": from_time_zero},
+                          build, models, label)
+        count = figure(output, "unknown_outputs", label)
+        print(f"reset_tb with FROM_TIME_ZERO {from_time_zero}: {count} unknown outputs")
+        unknown += count
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

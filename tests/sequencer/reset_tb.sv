@@ -1,13 +1,18 @@
 `timescale 1ns/1ps
 
+// FROM_TIME_ZERO 0: rst_n starts unknown and is driven low at 1 ns, with every
+// other input unknown. FROM_TIME_ZERO 1: rst_n is low from time zero by its
+// declaration, as a testbench or a power-on reset holds it, so reset has no
+// edge once the simulation runs.
 module reset_tb #(
     parameter int SOFT_CYCLES = 2,
-    parameter int MAIN_CYCLES = 1
+    parameter int MAIN_CYCLES = 1,
+    parameter bit FROM_TIME_ZERO = 1'b0
 );
 
     localparam real PERIOD_NS = 10.0;
     localparam int  WAKE_EDGES = SOFT_CYCLES + MAIN_CYCLES + 1;
-    localparam int  OUTPUTS = 21;
+    localparam int  OUTPUTS = 22;
 
     logic        clk = 1'b0;
     logic        ce;
@@ -15,7 +20,7 @@ module reset_tb #(
     logic [3:0]  addr;
     logic [15:0] din;
     logic        sleep;
-    logic        rst_n;
+    logic        rst_n = FROM_TIME_ZERO ? 1'b0 : 1'bx;
     logic        ready;
     logic [15:0] dout;
 
@@ -86,9 +91,36 @@ module reset_tb #(
     endtask
 
     initial begin
-        int count;
-
         for (int index = 0; index < OUTPUTS; index++) unknown[index] = 1'b0;
+
+        if (FROM_TIME_ZERO) begin
+            // reset low from time zero, released at a falling edge into run
+            phase_name = "reset low from time zero";
+            {sleep, ce, we, addr, din} = '0;
+            sampling = 1'b1;
+            repeat (3) @(posedge clk);
+            @(negedge clk);
+            rst_n = 1'b1;
+            phase_name = "wake after reset from time zero";
+            repeat (WAKE_EDGES + 2) @(posedge clk);
+
+            // a write and a read of the word written, changing between edges;
+            // random inputs would read unwritten words and misuse ready, whose
+            // dout the model makes X by design
+            phase_name = "write and read after reset from time zero";
+            #1;
+            {ce, we, addr, din} = {1'b1, 1'b1, 4'd5, 16'ha5c3};
+            @(posedge clk);
+            #1;
+            we = 1'b0;
+            @(posedge clk);
+            #1;
+            ce = 1'b0;
+            repeat (2) @(posedge clk);
+            #9.5;
+            if (dout !== 16'ha5c3) $display("dout is %h after the read, expected a5c3", dout);
+            finish_count();
+        end
 
         // reset with every other input unknown
         phase_name = "reset with inputs unknown";
@@ -129,10 +161,14 @@ module reset_tb #(
         @(posedge clk);
         #9.5;
 
-        count = 0;
+        finish_count();
+    end
+
+    task automatic finish_count();
+        int count = 0;
         for (int index = 0; index < OUTPUTS; index++) count += unknown[index];
         $display("unknown_outputs = %0d", count);
         $finish(0);
-    end
+    endtask
 
 endmodule
