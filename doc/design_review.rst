@@ -459,3 +459,24 @@ built, it says so.
      - The stopped clock is one piecewise-linear source with the running edges only. The
        rest is not yet built.
      - ci_time on the pending list
+
+Findings on landed work
+-----------------------
+
+Row L1 is a fault found in landed work after the repairs above, with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - rst_n low from time zero left the sequencer's state and ready unknown in Icarus.
+     - moderate
+     - The state register is three kit flops with a level reset; the model clears its
+       output latches while iso is high.
+     - sequencer_reset, case FROM_TIME_ZERO 1

@@ -240,7 +240,6 @@ module sequencer_core #(
         return {code[2], code[2] ^ code[1], code[2] ^ code[1] ^ code[0]};
     endfunction
 
-    logic [2:0] state;
     logic [2:0] state_next;
     logic [2:0] step;
     logic       enable;
@@ -250,9 +249,11 @@ module sequencer_core #(
     logic       clk_held_n;
     logic       clk_held;
 
-    // Nets, and the flops take the inverted reset, so that a testbench can
+    // Nets, and the flops take reset inverted again, so that a testbench can
     // force the core's state and reset without reaching the shell.
+    wire [2:0]  state;
     wire        reset;
+    wire        reset_n;
     wire        hold;
     wire        hold_n;
 
@@ -261,6 +262,7 @@ module sequencer_core #(
     assign awake = ~asleep;
     assign enable = rst_n & awake;
     assign reset = ~rst_n;
+    assign reset_n = ~reset;
 
     // clock hold ahead of the clock gate
     // The lgcp's own clock inverters follow clk even with its gate closed, so
@@ -332,13 +334,32 @@ module sequencer_core #(
         end
     end
 
-    always_ff @(posedge clk_gated or posedge reset) begin
-        if (reset) begin
-            state <= to_gray(3'(Asleep));
-        end else begin
-            state <= state_next;
-        end
-    end
+    // The state register is three of the kit's flops, which synthesis also
+    // maps it to. Their reset is a level: the state is Asleep whenever reset
+    // is high, from time zero too, while an edge-triggered process misses a
+    // reset that is high before it starts and the clock hold then stops the
+    // clock for as long as rst_n is low. Asleep is 000 in gray code, each
+    // bit the flop's reset value.
+    sg13g2_dfrbpq_1 u_state_0 (
+        .CLK    (clk_gated),
+        .D      (state_next[0]),
+        .RESET_B(reset_n),
+        .Q      (state[0])
+    );
+
+    sg13g2_dfrbpq_1 u_state_1 (
+        .CLK    (clk_gated),
+        .D      (state_next[1]),
+        .RESET_B(reset_n),
+        .Q      (state[1])
+    );
+
+    sg13g2_dfrbpq_1 u_state_2 (
+        .CLK    (clk_gated),
+        .D      (state_next[2]),
+        .RESET_B(reset_n),
+        .Q      (state[2])
+    );
 
     // outputs, active high so that the shell's gates see 0 V with the core off
     assign soft_on = (step != Asleep);

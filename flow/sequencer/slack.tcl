@@ -17,9 +17,10 @@ report_parasitic_annotation -report_unannotated
 # The timer cuts every loop through the clock hold latch and the shell's
 # latches at an arc of its own choosing. Stop unless each cut lies in a latch
 # or in a gate that drives only latches, so that the clock path and the
-# register paths stay whole.
+# register paths stay whole. u_awake_n drives only the release latch's set
+# gate, so it is counted with that latch.
 set latch {u_core.u_hold u_core.u_hold_n u_core.u_hold_set u_core.u_hold_clear u_core.u_hold_force
-  u_dormant_set u_dormant_n u_dormant u_release_set u_core_rst_n u_core_reset}
+  u_dormant_set u_dormant_n u_dormant u_release_set u_core_rst_n u_core_reset u_awake_n}
 sta::with_output_to_variable edges { report_disabled_edges }
 puts $edges
 foreach line [split $edges "\n"] {

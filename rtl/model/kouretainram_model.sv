@@ -68,8 +68,12 @@ module kouretainram_model #(
 
     assign dout = unknown ? 'x : (iso === 1'b0 ? held : (iso === 1'b1 ? '0 : 'x));
 
-    always @(posedge iso) begin
+    // iso clears the latches as a level, so an iso that is high from time
+    // zero, with no edge, clears them too
+    always begin
+        wait (iso === 1'b1);
         held = '0;
+        wait (iso !== 1'b1);
     end
 
     task automatic deliver(input logic [15:0] word);

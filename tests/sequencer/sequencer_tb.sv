@@ -89,14 +89,19 @@ module sequencer_tb #(
         force dut.u_sequencer.u_core.asleep = 1'b0;
     endtask
 
-    // The clock gate's latch keeps its last value behind the force, so its
-    // timing-check notifier is toggled, which leaves it X unless it is open.
+    // The clock gate's latch and the state flops keep their last values behind
+    // the forces, so their timing-check notifiers are toggled while reset is
+    // still forced X: that leaves the latch X unless it is open and the flops X
+    // until a reset still held reaches them.
     task automatic power_up();
         release dut.u_sequencer.u_core.state;
         release dut.u_sequencer.u_core.hold;
         release dut.u_sequencer.u_core.hold_n;
         release dut.u_sequencer.u_core.u_clock_gate.int_fwire_int_GATE;
         dut.u_sequencer.u_core.u_clock_gate.notifier = dut.u_sequencer.u_core.u_clock_gate.notifier !== 1'b1;
+        dut.u_sequencer.u_core.u_state_0.notifier = dut.u_sequencer.u_core.u_state_0.notifier !== 1'b1;
+        dut.u_sequencer.u_core.u_state_1.notifier = dut.u_sequencer.u_core.u_state_1.notifier !== 1'b1;
+        dut.u_sequencer.u_core.u_state_2.notifier = dut.u_sequencer.u_core.u_state_2.notifier !== 1'b1;
         release dut.u_sequencer.u_core.reset;
         release dut.u_sequencer.u_core.awake;
         release dut.u_sequencer.u_core.asleep;
