@@ -463,7 +463,7 @@ built, it says so.
 Findings on landed work
 -----------------------
 
-Row L1 is a fault found in landed work after the repairs above, with its fix.
+Rows L1 and L2 are faults found in landed work after the repairs above, each with its fix.
 
 .. list-table::
    :header-rows: 1
@@ -480,3 +480,9 @@ Row L1 is a fault found in landed work after the repairs above, with its fix.
      - The state register is three kit flops with a level reset; the model clears its
        output latches while iso is high.
      - sequencer_reset, case FROM_TIME_ZERO 1
+   * - L2
+     - The datasheet called dout low in sleep, though it can pulse high at the sleep entry;
+       the model's defaults were no fit and read 9.8% slow at tt.
+     - moderate
+     - Documents corrected; the model's defaults are its fit at tt.
+     - "Real-number model", section "Parameters"; model_access

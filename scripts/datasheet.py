@@ -40,7 +40,8 @@ PINS = [
     ("din[15:0]", "input", "write data"),
     ("sleep", "input", "sleep request, high to sleep"),
     ("rst_n", "input", "asynchronous reset of the sequencer, active low"),
-    ("dout[15:0]", "output", "read data, held until the next read, low in sleep"),
+    ("dout[15:0]", "output", "read data, valid while ready is high and held until the next read; "
+     "can pulse high at the sleep entry and during the wake, before ready"),
     ("ready", "output", "high when the macro takes accesses"),
     ("vdd", "supply", "1.08 to 1.32 V"),
     ("vss", "supply", "ground"),

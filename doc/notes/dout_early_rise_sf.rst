@@ -31,5 +31,4 @@ Fix (not yet made)
    The set and reset of the output latch must be held off while iso is high: iso_n in the set
    and reset stacks, or held cleared by iso whatever set_n does, at the cost of a device in
    the read path, which the access rows must then show. A wider dout clamp would only shrink
-   the pulse. Until then dout can pulse before ready during a wake; the datasheet's "low in
-   sleep" holds in sleep itself.
+   the pulse. Until then dout is valid only while ready is high.

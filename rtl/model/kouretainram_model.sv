@@ -1,19 +1,21 @@
 `timescale 1ns/1ps
 
+// The read path's defaults are the model bench's fit at tt (1.2 V, 27 C) on the
+// extracted column with 10 fF on each dout (doc/model.rst, section "Parameters").
 module kouretainram_model #(
     parameter int  SOFT_CYCLES          = 2,
     parameter int  MAIN_CYCLES          = 1,
-    parameter real WORDLINE_NS          = 1.2,    // clk to wordline at half supply
-    parameter real SENSE_NS             = 1.9,    // clk to sae at half supply
-    parameter real SPLIT_RATE_MV_PER_NS = 400.0,  // bitline split growth
-    parameter real SPLIT_MIN_MV         = 35.0,   // smallest split resolved
-    parameter real RESOLVE_NS           = 0.25,   // latch time at reference split
-    parameter real RESOLVE_TAU_NS       = 0.05,   // latch time constant
-    parameter real SPLIT_REF_MV         = 100.0,  // reference split
-    parameter real DRIVER_NS            = 0.1,    // output driver, unloaded
-    parameter real DRIVER_NS_PER_FF     = 0.004,  // output driver load slope
-    parameter real LOAD_FF              = 12.0,   // dout load
-    parameter real VDD_MV               = 1200.0  // supply
+    parameter real WORDLINE_NS          = 1.4107,     // clk to wordline at half supply
+    parameter real SENSE_NS             = 1.7211,     // clk to sae at half supply
+    parameter real SPLIT_RATE_MV_PER_NS = 2888.79,    // bitline split growth
+    parameter real SPLIT_MIN_MV         = 48.0,       // smallest split resolved
+    parameter real RESOLVE_NS           = 0.414907,   // latch time at reference split
+    parameter real RESOLVE_TAU_NS       = 0.0689898,  // latch time constant
+    parameter real SPLIT_REF_MV         = 100.0,      // reference split
+    parameter real DRIVER_NS            = 0.0833195,  // output driver, unloaded
+    parameter real DRIVER_NS_PER_FF     = 0.00142075, // output driver load slope
+    parameter real LOAD_FF              = 10.0,       // dout load
+    parameter real VDD_MV               = 1200.0      // supply
 ) (
     input  logic        clk,
     input  logic        ce,

@@ -183,10 +183,16 @@ on the sequencer's schematic, commit 8a85de6), so the longest wake
 follows a fall just too late for an edge. The sleep bench's settled case drops sleep there, 4.1 ns
 after an edge, and the written case 0.5 ns after one (design note "Sleep falling at any phase of
 clk", with the sweep of scripts/sequencer_wake.py). The sequencer bench runs sleep falling and
-rising at eight phases of the period. During a wake, before ready, all sixteen dout pins pulse
-while sae is still high on the rising vddp, to 0.59 V at sf (a copy of the sleep deck of the CI
-run of dc42f26, extracted column); the cause is found and the fix is
-not yet made (design note "dout pulse at wake, crossing half supply at sf").
+rising at eight phases of the period. dout is valid only while ready is high: at the sleep entry
+and during a wake, before ready, the dout pins can pulse high. In a wake all sixteen pulse while
+sae is still high on the rising vddp, to 0.59 V at sf (a copy of the sleep deck of the CI run of
+dc42f26, extracted column). At the sleep entry, after iso rises and while vddp is still up, sae
+rises and the sense amplifiers fire on equal bitlines; each that resolves towards bl sets its
+output latch, and at ff, 1.32 V and 100 C such pins can rise above half supply (whole-macro runs
+on the extracted column outside CI, with and without mismatch; the number of pins that rise
+changes from run to run). Both have one cause, the output latch, which iso does not hold cleared
+while it is being set; the fix is not yet made (design note "dout pulse at wake, crossing half
+supply at sf").
 
 bench/write_time.sp finds, for each mismatch sample, the shortest wordline pulse after which a
 cell of the drawn column keeps what was written both ways, with its bitlines and write driver; a
