@@ -34,8 +34,8 @@ runs the model on the access bench's sequence in Icarus and compares its access 
 whole macro's on the extracted column in the same run (access_error_pct, row model_access).
 
 The source's defaults are the fit at tt (1.2 V, 27 C), with 10 fF on each dout, and the table
-gives them: the values that the model bench printed at tt in the CI run that the README's
-results quote, on the extracted column. They agree with the whole macro there (model_access). At another
+gives them: the values that the model bench printed at tt in the CI run of 2026-12-27 on commit
+3c01964, on the extracted column (model 2.110 ns against 2.1102 ns for the whole macro). They agree with the whole macro there (model_access). At another
 corner or load, the parameters are that corner's fit, which the model bench prints at the corner
 of its run.
 

@@ -23,15 +23,24 @@ in a ready flag.
 
 The macro configuration simulates the drawn column from its extracted netlist, with the row
 decoder, control, power header and sequencer on their schematics. The Source column says which.
-The figures in the table come from the CI run of 2026-12-26 on commit dc42f26 (`bash .ci/run` on a
+The figures in the table come from the CI run of 2026-12-27 on commit 3c01964 (`bash .ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` whole on both configurations), on the
-redrawn column (bitline wiring of 11 fF each, below), unless the row names another run. Both
-configurations ended SIGNOFF PASS: signoff/kouretainram.toml with 23 of 23 spec items, the four
-goals and all five planted faults, and signoff/column.toml with DRC, LVS, extraction, column_rw
-at every corner and its planted layout fault. The CI run before it, on commit ab723a6 (before the
-sequencer change and the write time rows below), also ended SIGNOFF PASS on both. The
-whole-macro decks run with a 0.05 ns step ceiling (below). doc/datasheet.md is the one that the
-run of dc42f26 generated (`make datasheet`).
+redrawn column (bitline wiring of 11 fF each, below), unless the row names another run.
+signoff/column.toml ended SIGNOFF PASS, with DRC, LVS, extraction, column_rw at every corner and
+its planted layout fault. signoff/kouretainram.toml ended SIGNOFF FAIL, so that run is not a
+sign-off: 17 of 23 spec items passed, with the four goals and all five planted faults, and the
+other six (sleep_current, retention, vdda_sleep_floor, vssa_sleep_ceiling, retention_level and
+sleep_settled) gave no value at ff, because the sleep run there passed the sleep bench's
+90-minute time-out. On that day's machine each ngspice iteration took 1.5 to 1.75 times as long
+as in the run of dc42f26, for the same iteration counts within 0.2% (section "Run times"). The
+figures of those six rows at ff are those of the CI run of dc42f26; the same deck as the CI
+run's at ff (its run.sp and cells.spice), started by ngspice alone on the same machine
+afterwards, had not finished when this was written. The CI run before, on commit dc42f26,
+ended SIGNOFF PASS on both configurations with 23 of 23 spec items, the four goals and all five
+planted faults; every other figure of this table is the same in both runs but model_access and
+the flow's slack. The whole-macro decks run with a 0.05 ns step ceiling
+(below). doc/datasheet.md is the one that the run of dc42f26 generated (`make datasheet`), with
+the dout entry of its pin table as scripts/datasheet.py now writes it.
 signoff labels every row "on the schematic" in its table, because the blocks other than the
 column are not drawn; the run decks hold the extracted column. Rows that are not met are on
 signoff/pending with their reasons. The 40 mean and sigma rows of the 200-sample runs, which
@@ -63,12 +72,12 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | wm_m4s_mv (goal) | at least 150 mV | 274.6 mV | 10 conditions, 200 samples | schematic bitcell | met |
 | snm_hold_m4s_mv (project goal) | above 0 mV | 11.8 mV (cell at 0.86 V supply, 0.60 V ground) | 5 corners, 200 samples | schematic bitcell | met |
 | sa_offset_sigma | at most 8 mV | 5.93 mV (mean 12.06 mV) | tt, 200 samples | extracted sense amplifier | met |
-| model_access | at most 10% | 0.12% (model 2.108 ns against 2.111 ns) | tt | model, against the whole macro on the extracted column | met |
+| model_access | at most 10% | 0.011% (model 2.110 ns against 2.1102 ns) | tt | model, against the whole macro on the extracted column | met |
 | sequencer_bench | 0 failures | 0, with sleep falling and rising at eight phases | one run (six cycle-count pairs) | model and sequencer RTL in Icarus | met; each of the three planted sequencer faults makes it miss |
-| sequencer_reset | 0 unknown outputs | 0 | one run | model and sequencer RTL in Icarus | met |
+| sequencer_reset | 0 unknown outputs | 0, with rst_n driven low at 1 ns and with rst_n low from time zero | one run (two cases) | model and sequencer RTL in Icarus | met |
 | flow_violations | 0 | 0 | one run | sequencer routed by the stock flow | met |
-| flow_slack_slow | at least 0 ns | 0.193 ns (hold; setup 0.791 ns) | slow Liberty, 5% derate | sequencer routed by the stock flow | met |
-| flow_slack_fast | at least 0 ns | 0.108 ns (hold; setup 1.828 ns) | fast Liberty, 5% derate | sequencer routed by the stock flow | met |
+| flow_slack_slow | at least 0 ns | 0.161 ns (hold; setup 0.710 ns) | slow Liberty, 5% derate | sequencer routed by the stock flow | met |
+| flow_slack_fast | at least 0 ns | 0.102 ns (hold; setup 1.785 ns) | fast Liberty, 5% derate | sequencer routed by the stock flow | met |
 | column_rw (signoff/column.toml) | 0 bits | 0 at every corner | all | extracted column alone | met |
 | column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
@@ -144,8 +153,17 @@ runs a few seconds. The pin timing bench of `make pins` is not run by CI: its fo
 sim on a copy of the tree at commit a511995's deck, 2026-12-26) took about 31 minutes of CPU at
 ss and -20 C, where it stops, and about 40 minutes at each of the other three conditions.
 
-The CI run on commit dc42f26 took 86 minutes of wall time and 612 minutes of user CPU time on
-eight cores (/usr/bin/time), with no other simulation on the machine; the sign-off of
+The CI run of 2026-12-27 on commit 3c01964 took 149 minutes of wall time and 1,075 minutes of
+user CPU time on eight cores (/usr/bin/time), with no other simulation on the machine, and its
+sign-off of signoff/kouretainram.toml ended SIGNOFF FAIL on the sleep run at ff, stopped by the
+bench's 90-minute time-out. Its runs took the same iterations as those of dc42f26 within 0.2%
+(sleep at ss 101,410 against 101,369; pattern at tt 56,598 against 56,613) but 1.5 to 1.75 times
+the analysis time (sleep at ss 5229 s against 3015 s; pattern at tt 3014 s against 1735 s;
+access 776 s against 500 s). The model bench's whole-macro run at tt, run alone on the same
+machine that morning (signoff sim of model at tt on the tree of the sequencer change), took 823 s for
+12,543 iterations, against 521 s with eight runs at a time in the run of dc42f26, so the machine
+itself was slower that day. The CI run on commit dc42f26 took 86 minutes of wall time and 612
+minutes of user CPU time on eight cores (/usr/bin/time), with no other simulation on the machine; the sign-off of
 signoff/kouretainram.toml took 83 minutes of it (spec 4464 s, faults 508 s). The run of ab723a6
 took 91 minutes and 531 minutes of user CPU with another ngspice run sharing the machine. That
 is against the aim of 30 minutes and about 200 minutes of CPU, so CI would not finish within 120

@@ -37,7 +37,7 @@ sleep in the table are those of its rise, which the edge after it takes.
 | din[15:0] | input | write data | -0.10 | 0.50 |
 | sleep | input | sleep request, high to sleep | 0.10 | 0.00 |
 | rst_n | input | asynchronous reset of the sequencer, active low | 0.60 | -0.20 |
-| dout[15:0] | output | read data, held until the next read, low in sleep | - | - |
+| dout[15:0] | output | read data, valid while ready is high and held until the next read; can pulse high at the sleep entry and during the wake, before ready | - | - |
 | ready | output | high when the macro takes accesses | - | - |
 | vdd | supply | 1.08 to 1.32 V | - | - |
 | vss | supply | ground | - | - |
