@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 // The read path's defaults are the model bench's fit at tt (1.2 V, 27 C) on the
-// extracted column with 10 fF on each dout (doc/model.rst, section "Parameters").
+// extracted column with 10 fF on each dout (the document "Real-number model",
+// section "Parameters").
 module kouretainram_model #(
     parameter int  SOFT_CYCLES          = 2,
     parameter int  MAIN_CYCLES          = 1,
