@@ -25,6 +25,12 @@ WAKE_TRIES = 7
 # many before sleep falls
 CLOCK_STOP_AFTER = 8
 CLAMP_GUESS = 0.55
+# the sleep deck's step pacer (step_pacer): six phases of one sine, whose drive is off from
+# this many edges after the clock stops to this many before it restarts
+PACER_GHZ = 1.6
+PACER_PHASES = 6
+PACER_OFF_AFTER = 1
+PACER_ON_BEFORE = 2
 # The settled case drops sleep this long after an edge, just too late for the next edge
 # at ss and -20 C, so its wake starts one edge later: the worst phase. Sequencer-only runs
 # at ss, 1.08 V and -20 C (schematic, sleep falling from a collapsed core rail) took a fall
@@ -316,12 +322,16 @@ def write_pulse_checks(lines, schedule):
     lines.append("let write_pulse_ns = write_pulse*1e9")
 
 
-def control_start(lines, stop_edges, saves):
+def control_start(lines, stop_edges, saves, paced=False):
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(saves))
     lines.append(f"let stop = {stop_edges}*per")
-    lines.append("* A 0.05 ns step ceiling, at every corner. Without one ngspice caps every step at tstep.")
+    if paced:
+        lines.append("* A 1 ns step ceiling, at every corner, for the stopped clock; everywhere else the step")
+        lines.append("* pacer above holds every step under 0.05 ns, which the whole-macro decks need.")
+    else:
+        lines.append("* A 0.05 ns step ceiling, at every corner. Without one ngspice caps every step at tstep.")
     lines.append("* With 1 ns the Newton solve failed as vddp came up through 0.45 V at ff and sf; with")
     lines.append("* 0.25 ns the update blew up (timestep too small at node vdd) where the headers turn off")
     lines.append("* in the sleep deck at sf and ff (542.2 ns) and where the sequencer's core leaves reset in")
@@ -329,9 +339,30 @@ def control_start(lines, stop_edges, saves):
     lines.append("* they regenerate in a read on the drawn column's 11 fF bitlines (pattern at ss, 182.874 ns).")
     lines.append("* The compiled transistor model has no limit on a step's update, so a long step across")
     lines.append("* the latches' negative conductance diverges; 0.05 ns ran that deck through.")
-    lines.append("tran 100p $&stop 0 0.05n")
+    lines.append("tran 100p $&stop 0 1n" if paced else "tran 100p $&stop 0 0.05n")
     lines.append("rusage totiter traniter tranpoints trantime time")
     lines.append("let half = vsup/2")
+
+
+def step_pacer(lines, schedule):
+    """Hold every step under 0.05 ns except inside the written case's stopped clock."""
+    stop, restart = schedule.clock_stop
+    off, on = stop + PACER_OFF_AFTER, restart - PACER_ON_BEFORE
+    lines.append("* Step pacer. ngspice holds one step ceiling for a whole run, and the written case's")
+    lines.append("* stopped clock needs none: there a 0.05 ns ceiling alone made about 18,000 of the")
+    lines.append("* run's 37,000 timepoints. Six 1 pF capacitors on nodes of their own, driven by six")
+    lines.append(f"* phases of a {PACER_GHZ} GHz sine, hold every step under 0.05 ns through ngspice's own")
+    lines.append("* truncation-error control (0.047 ns on average and 0.0494 ns at most in a deck of the")
+    lines.append(f"* pacer alone at a 1 ns ceiling), except from edge {off} to edge {on}, inside the stopped clock,")
+    lines.append("* where their drive is zero and the run's 1 ns ceiling holds; at tt no step outside that")
+    lines.append("* stretch was longer than 0.0496 ns. The drive turns on two edges before the clock")
+    lines.append("* restarts, and the capacitors carry no current into the macro. The settled case's sleep")
+    lines.append("* keeps the fine step, which its average current needs (design note \"Whole-macro run time\").")
+    lines.append(f"vpace pace 0 pwl(0 1 {{{off}*per}} 1 {{{off}*per+1n}} 0 {{{on}*per}} 0 {{{on}*per+1n}} 1)")
+    for phase in range(PACER_PHASES):
+        lines.append(f"bpace{phase} pace{phase} 0 v=v(pace)*sin(2*pi*{PACER_GHZ}e9*time+{phase}*pi/{PACER_PHASES})")
+        lines.append(f"cpace{phase} pace{phase} 0 1p")
+    lines.append("")
 
 
 def cell_contents(lines, words, low_only=False):
@@ -452,7 +483,8 @@ def sleep_deck(path):
     cell_contents(lines, [checkerboard(word) for word in range(WORDS)], low_only=True)
     saves = ["clk", "sleep", "i(vmacro)", "xmacro.vddp", "xmacro.vdda", "xmacro.vssa", "xmacro.xcolumn0.bl"]
     saves += [f"dout{b}" for b in range(BITS)]
-    control_start(lines, len(schedule.edges) + 1, saves)
+    step_pacer(lines, schedule)
+    control_start(lines, len(schedule.edges) + 1, saves, paced=True)
     lines.append("")
     lines.append("* settled window: current, rail levels and drift")
     lines.append(f"let from = {window_from}*per")

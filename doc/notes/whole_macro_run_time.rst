@@ -47,3 +47,43 @@ Levers
 
    These do not bring the whole run near 200 CPU minutes. The evaluation of every
    transistor in every iteration bounds it, so the item ci_time stays open.
+
+Step pacer in the sleep deck (2026-12-27)
+   ngspice holds one step ceiling for a whole run (the fourth argument of tran). The 0.05 ns
+   that the reads, the header turn-off and the core's reset release need (design note
+   "Whole-macro runs stopped with 'timestep too small'") held the written case's stopped clock
+   at about 17,900 timepoints, in which nothing but the array rails' slow settling moves. The
+   sleep deck now runs with a 1 ns ceiling and a step pacer: six 1 pF capacitors on nodes of
+   their own, each driven by a B source at one of six phases of a 1.6 GHz sine, whose charge
+   holds every step under 0.05 ns through ngspice's own truncation-error control. A
+   piecewise-linear window takes their drive to zero from edge 88 to edge 219, inside the
+   stopped clock (edges 87 to 221), so that only there the step grows to the 1 ns ceiling. The
+   pacer carries no current into the macro.
+
+   ================================  ===========  ===================  ========
+   Pacer alone (ngspice, gear,       Steps tried  Accepted step, ns    Rejected
+   100 ns, 10 ns ceiling, 1 ns in                 (mean, largest)
+   the last row, 2026-12-27)
+   ================================  ===========  ===================  ========
+   one phase, 2 GHz                  2,541        0.050, 0.074         533
+   two phases (quadrature), 2 GHz    3,422        0.040, 0.048         917
+   six phases, 2 GHz                 2,653        0.038, 0.040         0
+   six phases, 1.6 GHz, drive off    1,565        0.047, 0.0494        about 50
+   from 41 to 70 ns                               (drive on)
+   ================================  ===========  ===================  ========
+
+   The sleep bench at tt with the pacer (signoff sim, extracted column, 2026-12-27, with four
+   other ngspice runs on the machine) took 70,297 iterations for 21,218 timepoints and 3,623 s
+   of analysis time, against 103,193 for 37,381 in the CI run of dc42f26 with the 0.05 ns
+   ceiling. The stopped stretch took 911 timepoints. Outside the window no step was longer
+   than 0.0496 ns (the run's time vector, written by a copy of the same deck). Its figures are
+   those of the CI run of 3c01964 at tt to the digits that the README prints (0 errors, vdda
+   1.068 V, vssa 0.420 V, retention level 0.648 V, drift 0.023 mV/us), and wake 34.83 ns,
+   sleep current 26.27 nA.
+
+   Not taken: a second window over the settled case's sleep (drive off from edge 3 to edge 38,
+   where the clock runs with the periphery off). A copy of the same deck at tt with it (ngspice
+   outside CI, one run) took 61,989 iterations for 17,132 timepoints, 12% fewer, with the same
+   errors, wake, rail levels and drift, but its settled sleep current read 33.37 nA against
+   26.27 nA: the window's average current rests on the steps over the clock's edges, so it
+   needs the fine step.
