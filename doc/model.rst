@@ -35,7 +35,8 @@ whole macro's on the extracted column in the same run (access_error_pct, row mod
 
 The source's defaults are the fit at tt (1.2 V, 27 C), with 10 fF on each dout, and the table
 gives them: the values that the model bench printed at tt in the CI run of 2026-12-27 on commit
-3c01964, on the extracted column (model 2.110 ns against 2.1102 ns for the whole macro). They agree with the whole macro there (model_access). At another
+3465ac8, on the extracted column (model 2.110 ns against 2.1102 ns for the whole macro), the same
+as in the CI run of 3c01964. They agree with the whole macro there (model_access). At another
 corner or load, the parameters are that corner's fit, which the model bench prints at the corner
 of its run.
 

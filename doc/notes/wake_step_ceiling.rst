@@ -284,3 +284,8 @@ Redrawn column (2026-12-26)
    Its waveform matches the gated pulse within 9 pV over the whole deck (ngspice, both
    sources side by side, one run). The first CI run with both is the test of every corner;
    its outcome is in the README.
+
+Step pacer in the sleep deck (2026-12-27)
+   The sleep deck's run ceiling is now 1 ns, and a step pacer holds every step under 0.05 ns
+   everywhere but inside the written case's stopped clock, where nothing moves (design note
+   "Whole-macro run time"). The pattern and access decks keep the 0.05 ns ceiling.

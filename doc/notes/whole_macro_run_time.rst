@@ -72,14 +72,38 @@ Step pacer in the sleep deck (2026-12-27)
    from 41 to 70 ns                               (drive on)
    ================================  ===========  ===================  ========
 
-   The sleep bench at tt with the pacer (signoff sim, extracted column, 2026-12-27, with four
-   other ngspice runs on the machine) took 70,297 iterations for 21,218 timepoints and 3,623 s
-   of analysis time, against 103,193 for 37,381 in the CI run of dc42f26 with the 0.05 ns
-   ceiling. The stopped stretch took 911 timepoints. Outside the window no step was longer
-   than 0.0496 ns (the run's time vector, written by a copy of the same deck). Its figures are
-   those of the CI run of 3c01964 at tt to the digits that the README prints (0 errors, vdda
-   1.068 V, vssa 0.420 V, retention level 0.648 V, drift 0.023 mV/us), and wake 34.83 ns,
-   sleep current 26.27 nA.
+   The sleep bench at tt with the pacer (signoff sim, extracted column, 2026-12-27) and a copy
+   of the same deck with the 0.05 ns ceiling in place of the pacer (ngspice outside CI), run
+   side by side with two other ngspice runs on the machine:
+
+   ==========================  ===============  ===========
+   At tt                       0.05 ns ceiling  Pacer
+   ==========================  ===============  ===========
+   Iterations                  103,186          70,297
+   Timepoints                  37,379           21,218
+   Analysis time               5,544 s          3,623 s
+   Errors (both cases)         0                0
+   Wake (written case)         34.837 ns        34.830 ns
+   Settled sleep current       28.24 nA         26.27 nA
+   ==========================  ===============  ===========
+
+   Both gave vdda 1.06803 V, vssa 0.420044 V, level 0.64799 V and drift 0.0225 mV/us.
+   The stopped stretch took 911 timepoints, and outside the window no step was longer than
+   0.0496 ns (the run's time vector, written by a copy of the deck). The settled sleep current
+   is the one figure that moved beyond the fourth digit. It is the average of the supply
+   current over edges 20 to 40, where the clock still runs at the pin, and it rests on the
+   steps over the clock's edges: 33.37 nA with the coarser steps of the window below, 28.24 nA
+   with the 0.05 ns ceiling (steps of 0.05 ns between the edges) and 26.27 nA with the pacer
+   (0.042 ns on average), at tt. At ff, where the row sleep_current judges it, the CI run of
+   3465ac8 with the pacer gave 289.75 nA, against 288.7 nA in the CI run of dc42f26 with the
+   ceiling, whose sequencer still had its older state register. With the ceiling and the
+   present sequencer the ff deck never ran to its end (the CI run of 3c01964 stopped it at the
+   bench's time-out), so the pacer's own share of that difference at ff is not known.
+
+   In the CI run of 3465ac8 (clean clone, 2026-12-27) the five sleep runs ran to their end at
+   every corner with the pacer, in 68,078 (fs) to 75,492 (ff) iterations for 20,316 to 22,912
+   timepoints, against 99,900 to 107,229 for about 37,000 in the CI run of dc42f26, and every
+   sleep row was met (README).
 
    Not taken: a second window over the settled case's sleep (drive off from edge 3 to edge 38,
    where the clock runs with the periphery off). A copy of the same deck at tt with it (ngspice

@@ -23,24 +23,14 @@ in a ready flag.
 
 The macro configuration simulates the drawn column from its extracted netlist, with the row
 decoder, control, power header and sequencer on their schematics. The Source column says which.
-The figures in the table come from the CI run of 2026-12-27 on commit 3c01964 (`bash .ci/run` on a
+The figures in the table come from the CI run of 2026-12-27 on commit 3465ac8 (`bash .ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` whole on both configurations), on the
-redrawn column (bitline wiring of 11 fF each, below), unless the row names another run.
-signoff/column.toml ended SIGNOFF PASS, with DRC, LVS, extraction, column_rw at every corner and
-its planted layout fault. signoff/kouretainram.toml ended SIGNOFF FAIL, so that run is not a
-sign-off: 17 of 23 spec items passed, with the four goals and all five planted faults, and the
-other six (sleep_current, retention, vdda_sleep_floor, vssa_sleep_ceiling, retention_level and
-sleep_settled) gave no value at ff, because the sleep run there passed the sleep bench's
-90-minute time-out. On that day's machine each ngspice iteration took 1.5 to 1.75 times as long
-as in the run of dc42f26, for the same iteration counts within 0.2% (section "Run times"). The
-figures of those six rows at ff are those of the CI run of dc42f26; the same deck as the CI
-run's at ff (its run.sp and cells.spice), started by ngspice alone on the same machine
-afterwards, had not finished when this was written. The CI run before, on commit dc42f26,
-ended SIGNOFF PASS on both configurations with 23 of 23 spec items, the four goals and all five
-planted faults; every other figure of this table is the same in both runs but model_access and
-the flow's slack. The whole-macro decks run with a 0.05 ns step ceiling
-(below). doc/datasheet.md is the one that the run of dc42f26 generated (`make datasheet`), with
-the dout entry of its pin table as scripts/datasheet.py now writes it.
+redrawn column (bitline wiring of 11 fF each, below), unless the row names another run. Both
+configurations ended SIGNOFF PASS: signoff/column.toml with DRC, LVS, extraction, column_rw at
+every corner and its planted layout fault, and signoff/kouretainram.toml with 23 of 23 spec
+items, the four goals and all five planted faults. The pattern and access decks run with a
+0.05 ns step ceiling and the sleep deck with a step pacer (below). doc/datasheet.md is the one
+that this run generated (`make datasheet`).
 signoff labels every row "on the schematic" in its table, because the blocks other than the
 column are not drawn; the run decks hold the extracted column. Rows that are not met are on
 signoff/pending with their reasons. The 40 mean and sigma rows of the 200-sample runs, which
@@ -56,14 +46,14 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | vddp_droop (project) | at least 0.9936 V | 1.0279 V | ss, 100 C | extracted column | met |
 | sense_split (project, recorded) | none | 533 mV | ss, 100 C | extracted column | recorded |
 | split_over_offset (project goal) | at least 6 | 89.9 (533 mV over 5.93 mV) | ss split over tt sigma | extracted column | met |
-| sleep_current | 300 nA | 288.7 nA | ff | extracted column | met |
+| sleep_current | 300 nA | 289.7 nA | ff | extracted column | met |
 | retention | 0 bits | 0 at every corner | all | extracted column | met |
-| wake | 40 ns | 39.03 ns from a fall 4.1 ns after an edge, just too late for the next edge (the worst phase is at most 0.2 ns earlier); 35.98 ns from a fall 0.5 ns after an edge | ss | extracted column | met |
+| wake | 40 ns | 39.04 ns from a fall 4.1 ns after an edge, just too late for the next edge (the worst phase is at most 0.2 ns earlier); 35.98 ns from a fall 0.5 ns after an edge | ss | extracted column | met |
 | vdda_sleep_floor (project) | at least 0.86 V | 1.068 tt, 0.955 ss, 1.147 ff, 0.960 sf, 0.892 fs | all | extracted column | met |
 | vssa_sleep_ceiling (project) | at most 0.60 V | 0.420 tt, 0.471 ss, 0.535 ff, 0.571 sf, 0.377 fs | all | extracted column | met |
 | retention_level (project) | at least 0.26 V | 0.648 tt, 0.484 ss, 0.613 ff, 0.389 sf, 0.515 fs | all | extracted column | met |
 | vssa_bounce (project) | at most 30 mV | 24.4 mV | ss, 100 C | extracted column | met |
-| sleep_settled (project) | at most 10 mV/us | 0.023 tt, 2.06 ss, 0 ff, 2.19 sf, 0.014 fs | all | extracted column | met |
+| sleep_settled (project) | at most 10 mV/us | 0.023 tt, 2.06 ss, 0.50 ff, 2.19 sf, 0.014 fs | all | extracted column | met |
 | column_typ (project) | 0 bits | 0 | tt | extracted column | met; the planted fault makes it miss |
 | write_time_ss (project) | at most 0.4 ns | 0.281 ns (mean 0.252, sigma 0.012) | ss, 200 samples | extracted column | met |
 | write_time_sf (project) | at most 0.4 ns | 0.234 ns (mean 0.212, sigma 0.010) | sf, 200 samples | extracted column | met |
@@ -81,7 +71,10 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | column_rw (signoff/column.toml) | 0 bits | 0 at every corner | all | extracted column alone | met |
 | column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
-Every whole-macro deck runs with a 0.05 ns step ceiling at every corner. With 0.25 ns the sleep
+The pattern and access decks run with a 0.05 ns step ceiling at every corner, and the sleep
+deck with a step pacer that holds every step under 0.05 ns except inside the written case's
+stopped clock, where nothing moves and the step grows to 1 ns (design note "Whole-macro run
+time"). With 0.25 ns the sleep
 run stopped with "timestep too small" where the written case turns the headers off (542.2 ns, at
 sf and, with the sleeping sequencer, at ff), and the pattern run at ss where the sequencer's core
 leaves reset (18.3 ns); with 0.1 ns, on the redrawn column, runs stopped in reads where the 16
@@ -121,31 +114,37 @@ of the row. `make corners ONLY=snm|wm|offset|wt` runs the same samples on their 
 ### Run times
 
 ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
-run logs of the CI run of 2026-12-26 on commit dc42f26 (eight runs at a time on eight cores, so
-each run shares the machine), with the column extracted and the 0.05 ns step ceiling:
+run logs of the CI run of 2026-12-27 on commit 3465ac8 (eight runs at a time on eight cores, so
+each run shares the machine), with the column extracted, the 0.05 ns step ceiling in the pattern
+and access decks and the step pacer in the sleep deck. The last column is the same run in the CI
+run of 2026-12-26 on commit dc42f26, on a machine about 1.6 times as fast for the same iterations
+and with the 0.05 ns ceiling in the sleep deck as well:
 
-| Run | Iterations | Timepoints | Iterations a timepoint | Analysis time |
-|---|---|---|---|---|
-| pattern, ff | 62,390 | 14,982 | 4.16 | 1832 s |
-| pattern, fs | 53,529 | 12,330 | 4.34 | 1641 s |
-| pattern, sf | 55,341 | 12,483 | 4.43 | 1703 s |
-| pattern, ss | 55,518 | 12,182 | 4.56 | 1711 s |
-| pattern, tt | 56,613 | 13,346 | 4.24 | 1735 s |
-| pattern, tt, 200 MHz | 50,824 | 10,627 | 4.78 | 1575 s |
-| access, ss, 100 C | 12,289 | 3,010 | 4.08 | 500 s |
-| sleep, ff | 107,229 | 38,681 | 2.77 | 3227 s |
-| sleep, fs | 99,900 | 36,237 | 2.76 | 2958 s |
-| sleep, sf | 101,355 | 36,386 | 2.79 | 3037 s |
-| sleep, ss | 101,369 | 35,964 | 2.82 | 3015 s |
-| sleep, tt | 103,193 | 37,381 | 2.76 | 3082 s |
-| model bench, whole macro at tt | 12,546 | 3,228 | 3.89 | 521 s |
-| model bench, periphery at tt | 12,932 | 3,387 | 3.82 | 203 s |
+| Run | Iterations | Timepoints | Iterations a timepoint | Analysis time | dc42f26: iterations, time |
+|---|---|---|---|---|---|
+| sleep, ff | 75,492 | 22,912 | 3.29 | 3914 s | 107,229, 3227 s |
+| sleep, sf | 70,496 | 20,677 | 3.41 | 3684 s | 101,355, 3037 s |
+| sleep, ss | 70,716 | 20,316 | 3.48 | 3655 s | 101,369, 3015 s |
+| sleep, tt | 70,297 | 21,218 | 3.31 | 3649 s | 103,193, 3082 s |
+| sleep, fs | 68,078 | 20,394 | 3.34 | 3520 s | 99,900, 2958 s |
+| pattern, ff | 62,457 | 14,997 | 4.16 | 3179 s | 62,390, 1832 s |
+| pattern, tt | 56,598 | 13,345 | 4.24 | 2852 s | 56,613, 1735 s |
+| pattern, sf | 55,337 | 12,483 | 4.43 | 2751 s | 55,341, 1703 s |
+| pattern, ss | 55,540 | 12,189 | 4.56 | 2748 s | 55,518, 1711 s |
+| pattern, fs | 53,523 | 12,330 | 4.34 | 2635 s | 53,529, 1641 s |
+| pattern, tt, 200 MHz | 50,883 | 10,645 | 4.78 | 2474 s | 50,824, 1575 s |
+| access, ss, 100 C | 12,292 | 3,010 | 4.08 | 627 s | 12,289, 500 s |
+| model bench, whole macro at tt | 12,543 | 3,228 | 3.89 | 631 s | 12,546, 521 s |
+| model bench, periphery at tt | 12,907 | 3,382 | 3.82 | 254 s | 12,932, 203 s |
 
-The 12 whole-macro runs used about 434 minutes of analysis time, the five sleep runs 255 of them.
-Against the 0.1 ns ceiling of the CI run of e07f89c the pattern runs took about the same number of
-iterations and the sleep runs about a quarter more: the written case's microsecond of sleep, in
-which nothing moves, is held at the ceiling, which alone makes 20,000 of each sleep run's 36,000
-timepoints. The 400 write time runs (four transients of the extracted column each) and the
+The step pacer took the five sleep runs from 99,900 to 107,229 iterations down to 68,078 to
+75,492, and their timepoints from about 37,000 to about 21,000: the written case's stopped clock,
+which the 0.05 ns ceiling alone held at about 17,900 timepoints, now takes about 900 (design
+note "Whole-macro run time"). Every pattern and access run took the same iterations as in the run
+of dc42f26 within 0.2%, so the longer analysis times of this run are the machine's: the pattern
+run at tt took 1.64 times as long for 56,598 iterations against 56,613. The 400 write time runs
+(four transients of the extracted column each; 200 of them at ss took 3,687 s of user CPU in a
+signoff sim of write_time on the same day, about 18 s a run) and the
 model bench's other decks (one column's loads and read path) take under a minute each. The flow
 script takes about 55 s of CPU on two threads (46 s user, 8.5 s system, measured with
 /usr/bin/time on a run by hand of the working tree, 2026-12-25), and the sequencer bench's Icarus
@@ -153,22 +152,19 @@ runs a few seconds. The pin timing bench of `make pins` is not run by CI: its fo
 sim on a copy of the tree at commit a511995's deck, 2026-12-26) took about 31 minutes of CPU at
 ss and -20 C, where it stops, and about 40 minutes at each of the other three conditions.
 
-The CI run of 2026-12-27 on commit 3c01964 took 149 minutes of wall time and 1,075 minutes of
-user CPU time on eight cores (/usr/bin/time), with no other simulation on the machine, and its
-sign-off of signoff/kouretainram.toml ended SIGNOFF FAIL on the sleep run at ff, stopped by the
-bench's 90-minute time-out. Its runs took the same iterations as those of dc42f26 within 0.2%
-(sleep at ss 101,410 against 101,369; pattern at tt 56,598 against 56,613) but 1.5 to 1.75 times
-the analysis time (sleep at ss 5229 s against 3015 s; pattern at tt 3014 s against 1735 s;
-access 776 s against 500 s). The model bench's whole-macro run at tt, run alone on the same
-machine that morning (signoff sim of model at tt on the tree of the sequencer change), took 823 s for
-12,543 iterations, against 521 s with eight runs at a time in the run of dc42f26, so the machine
-itself was slower that day. The CI run on commit dc42f26 took 86 minutes of wall time and 612
-minutes of user CPU time on eight cores (/usr/bin/time), with no other simulation on the machine; the sign-off of
-signoff/kouretainram.toml took 83 minutes of it (spec 4464 s, faults 508 s). The run of ab723a6
-took 91 minutes and 531 minutes of user CPU with another ngspice run sharing the machine. That
-is against the aim of 30 minutes and about 200 minutes of CPU, so CI would not finish within 120
-minutes on two cores. This is on signoff/pending (ci_time). The design note "Whole-macro run
-time" gives where the time of a whole-macro run goes.
+The CI run of 2026-12-27 on commit 3465ac8 took 127 minutes of wall time and 909 minutes of user
+CPU time on eight cores (/usr/bin/time), with one other ngspice run (of the sleep deck) on the
+machine for its first four minutes and none after; the sign-off of signoff/kouretainram.toml took about 122 minutes of it (spec 6570 s, faults 712 s) and that of
+signoff/column.toml about 6. On that day's machine an iteration took about 1.6 times as long as
+in the CI run of 2026-12-26 on commit dc42f26 (the pattern and access runs in the table above),
+which took 86 minutes of wall time and 612 minutes of user CPU with the 0.05 ns ceiling in the
+sleep deck. The CI run of 3c01964, on a machine as slow, took 149 minutes and 1,075 minutes of
+user CPU and lost its sleep run at ff to the bench's 90-minute time-out. Scaled by the pattern
+runs' ratio of analysis times (1.64), the run of 3465ac8 would take about 78 minutes of wall time
+and 555 minutes of CPU on the machine of dc42f26; that is an estimate, not a run. Both are far
+from the aim of 30 minutes and about 200 minutes of CPU, and on a machine as slow as that day's
+the run does not finish well inside 120 minutes, nor on two cores. This is on signoff/pending
+(ci_time). The design note "Whole-macro run time" gives where the time of a whole-macro run goes.
 
 ## Blocks
 
