@@ -52,7 +52,7 @@ Step pacer in the sleep deck (2026-12-27)
    ngspice holds one step ceiling for a whole run (the fourth argument of tran). The 0.05 ns
    that the reads, the header turn-off and the core's reset release need (design note
    "Whole-macro runs stopped with 'timestep too small'") held the written case's stopped clock
-   at about 17,900 timepoints, in which nothing but the array rails' slow settling moves. The
+   (893 ns) at about 17,900 timepoints in the sleep runs of the CI run of dc42f26, in which nothing but the array rails' slow settling moves. The
    sleep deck now runs with a 1 ns ceiling and a step pacer: six 1 pF capacitors on nodes of
    their own, each driven by a B source at one of six phases of a 1.6 GHz sine, whose charge
    holds every step under 0.05 ns through ngspice's own truncation-error control. A
@@ -61,9 +61,9 @@ Step pacer in the sleep deck (2026-12-27)
    pacer carries no current into the macro.
 
    ================================  ===========  ===================  ========
-   Pacer alone (ngspice, gear,       Steps tried  Accepted step, ns    Rejected
-   100 ns, 10 ns ceiling, 1 ns in                 (mean, largest)
-   the last row, 2026-12-27)
+   Pacer alone, no macro (ngspice,   Steps tried  Accepted step, ns    Rejected
+   gear, 100 ns, 10 ns ceiling,                   (mean, largest)
+   1 ns in the last row, 12-27)
    ================================  ===========  ===================  ========
    one phase, 2 GHz                  2,541        0.050, 0.074         533
    two phases (quadrature), 2 GHz    3,422        0.040, 0.048         917
@@ -98,16 +98,18 @@ Step pacer in the sleep deck (2026-12-27)
    3465ac8 with the pacer gave 289.75 nA, against 288.7 nA in the CI run of dc42f26 with the
    ceiling, whose sequencer still had its older state register. With the ceiling and the
    present sequencer the ff deck never ran to its end (the CI run of 3c01964 stopped it at the
-   bench's time-out), so the pacer's own share of that difference at ff is not known.
+   bench's time-out), so the pacer's own share of that difference at ff is not known. The figure is not shown to be
+   settled in the step: no run with a finer step than the pacer's was made at any corner
+   (signoff/pending, sleep_current_step).
 
-   In the CI run of 3465ac8 (clean clone, 2026-12-27) the five sleep runs ran to their end at
+   In the CI run of 3465ac8 (clean clone, extracted column, 2026-12-27) the five sleep runs ran to their end at
    every corner with the pacer, in 68,078 (fs) to 75,492 (ff) iterations for 20,316 to 22,912
    timepoints, against 99,900 to 107,229 for about 37,000 in the CI run of dc42f26, and every
    sleep row was met (README).
 
    Not taken: a second window over the settled case's sleep (drive off from edge 3 to edge 38,
    where the clock runs with the periphery off). A copy of the same deck at tt with it (ngspice
-   outside CI, one run) took 61,989 iterations for 17,132 timepoints, 12% fewer, with the same
+   outside CI, extracted column, one run) took 61,989 iterations for 17,132 timepoints, 12% fewer, with the same
    errors, wake, rail levels and drift, but its settled sleep current read 33.37 nA against
    26.27 nA: the window's average current rests on the steps over the clock's edges, so it
    needs the fine step.

@@ -46,7 +46,7 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | vddp_droop (project) | at least 0.9936 V | 1.0279 V | ss, 100 C | extracted column | met |
 | sense_split (project, recorded) | none | 533 mV | ss, 100 C | extracted column | recorded |
 | split_over_offset (project goal) | at least 6 | 89.9 (533 mV over 5.93 mV) | ss split over tt sigma | extracted column | met |
-| sleep_current | 300 nA | 289.7 nA | ff | extracted column | met |
+| sleep_current | 300 nA | 289.7 nA | ff | extracted column | met; the figure moves with the step over the clock's edges (at tt 26.3 nA with the pacer, 28.2 nA with the 0.05 ns ceiling), and no finer step was run (signoff/pending, sleep_current_step) |
 | retention | 0 bits | 0 at every corner | all | extracted column | met |
 | wake | 40 ns | 39.04 ns from a fall 4.1 ns after an edge, just too late for the next edge (the worst phase is at most 0.2 ns earlier); 35.98 ns from a fall 0.5 ns after an edge | ss | extracted column | met |
 | vdda_sleep_floor (project) | at least 0.86 V | 1.068 tt, 0.955 ss, 1.147 ff, 0.960 sf, 0.892 fs | all | extracted column | met |
@@ -144,7 +144,7 @@ note "Whole-macro run time"). Every pattern and access run took the same iterati
 of dc42f26 within 0.2%, so the longer analysis times of this run are the machine's: the pattern
 run at tt took 1.64 times as long for 56,598 iterations against 56,613. The 400 write time runs
 (four transients of the extracted column each; 200 of them at ss took 3,687 s of user CPU in a
-signoff sim of write_time on the same day, about 18 s a run) and the
+signoff sim of write_time on the extracted column on the same day, about 18 s a run) and the
 model bench's other decks (one column's loads and read path) take under a minute each. The flow
 script takes about 55 s of CPU on two threads (46 s user, 8.5 s system, measured with
 /usr/bin/time on a run by hand of the working tree, 2026-12-25), and the sequencer bench's Icarus
