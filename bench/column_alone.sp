@@ -182,7 +182,14 @@ cdout q 0 10f
 * 1e9; the only nodes moving there are the floating tails and stack nodes of the 16
 * sense amplifiers (design note "Column bench stopped at an idle clock edge")
 .options method=gear reltol=1e-4
-.tran 10p {first+7*period}
+* tstep 50 ps, which ngspice also takes as the step ceiling. With reltol 1e-4 the
+* truncation-error control already holds the step where the edges need it: 10, 20 and
+* 50 ps gave 0 errors and the same figures within 0.5% at tt (access 1.4865, 1.4885 and
+* 1.4888 ns; split 489.2, 491.5 and 491.1 mV), and 50 ps gave 0 errors at every corner
+* with the split within 2.5% of 10 ps (180.4 against 176.0 mV at ss), in 54% of the
+* iterations at tt (7,739 against 14,394; ngspice on this bench's decks of the CI run of
+* 3465ac8, 2026-12-28).
+.tran 50p {first+7*period}
 .save i(vsupply) v(clk_ref) v(q) v(sae) v(wen) v(pre_n) v(wl0) v(xcol.bl) v(xcol.blb) v(xcol.xcell0.q) v(vdd)
 .csparam first={first}
 .csparam period={period}

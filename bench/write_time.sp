@@ -7,7 +7,8 @@ write time: the shortest wordline pulse after which one cell of the drawn column
 * the supply): a node that crosses half supply and flips back fails. A bisection on
 * the pulse width finds the shortest pulse that passes both ways, and the figure is
 * that pulse's width at the cell's wordline, between its 50% points. A run is one
-* mismatch sample and keeps its mismatch across alterparam and reset.
+* mismatch sample and keeps its mismatch across the trials, which alter the wordline
+* source in place.
 *
 * The wordline comes as in the macro: the control's enable driver (buf_4) and row
 * route, then the row decoder's wordline gate (and2_1) and the row's wire, with the
@@ -139,11 +140,24 @@ let wl_up = 0
 let wl_down = 0
 while steps lt 4
   let width_s = width_ps*1e-12
-  alterparam pw = $&width_s
-  reset
-  tran 5p 6.1n 0 20p
+  * the wordline source's corners for this width, as in its line above; an alter needs no
+  * reset, which parsed the whole deck again before each trial, and gives the same
+  * waveform (within 4 pV at wl0 and the same cell nodes, one trial at ss, 2026-12-28)
+  let ta = t0 - 50p
+  let tb = t0 + 50p
+  let tc = t0 + width_s - 50p
+  let td = t0 + width_s + 50p
+  let te = t1 - 50p
+  let tf = t1 + 50p
+  let tg = t1 + width_s - 50p
+  let th = t1 + width_s + 50p
+  compose wave values 0 0 $&ta 0 $&tb $&vsup $&tc $&vsup $&td 0 $&te 0 $&tf $&vsup $&tg $&vsup $&th 0
+  alter @vwl[pwl] = wave
   let check0 = t0 + width_s + 1.1n
   let check1 = t1 + width_s + 1.1n
+  * the run ends just after the second check
+  let tstop = check1 + 0.1n
+  tran 5p $&tstop 0 20p
   meas tran q0 find v(xcol.xcell0.q) at=$&check0
   meas tran qb0 find v(xcol.xcell0.qb) at=$&check0
   meas tran q1 find v(xcol.xcell0.q) at=$&check1

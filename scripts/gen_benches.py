@@ -25,12 +25,16 @@ WAKE_TRIES = 7
 # many before sleep falls
 CLOCK_STOP_AFTER = 8
 CLAMP_GUESS = 0.55
-# the sleep deck's step pacer (step_pacer): six phases of one sine, whose drive is off from
-# this many edges after the clock stops to this many before it restarts
+# the sleep deck's step pacer (step_pacer): six phases of one sine. Its drive is off in the
+# settled case from edge PACER_SETTLED_FROM to PACER_SETTLED_BEFORE edges before the settled
+# window, and in the written case from PACER_OFF_AFTER edges after the clock stops to
+# PACER_ON_BEFORE edges before sleep falls.
 PACER_GHZ = 1.6
 PACER_PHASES = 6
+PACER_SETTLED_FROM = 3
+PACER_SETTLED_BEFORE = 2
 PACER_OFF_AFTER = 1
-PACER_ON_BEFORE = 2
+PACER_ON_BEFORE = 1
 # The settled case drops sleep this long after an edge, just too late for the next edge
 # at ss and -20 C, so its wake starts one edge later: the worst phase. Sequencer-only runs
 # at ss, 1.08 V and -20 C (schematic, sleep falling from a collapsed core rail) took a fall
@@ -96,9 +100,13 @@ class Schedule:
 
 
 def wake_sequence(schedule):
-    # release reset with sleep low, then wait out the soft, main and iso steps
+    # Release reset with sleep low, then wait out the soft, main and iso steps. The
+    # sequencer takes one clocked step an edge, so ready rises just after edge 6 at any
+    # corner and clock (edge 6.15 in periods at tt, the pattern deck's first 12 edges run by
+    # ngspice, extracted column, 2026-12-28); edges 7 and 8 are spare and the first access
+    # is at edge 9.
     schedule.idle(2, rst_n=0)
-    schedule.idle(8)
+    schedule.idle(6)
 
 
 def wake_from_sleep(schedule, expect_first):
@@ -109,6 +117,10 @@ def wake_from_sleep(schedule, expect_first):
     number = len(schedule.edges)
     schedule.reads.append((number, expect_first))
     return number
+
+
+# Each deck ends one idle edge after its last read: the read checks sample dout 0.15 ns
+# before the edge after the read, and the run stops one period after the idle edge.
 
 
 def pattern_schedule():
@@ -126,7 +138,7 @@ def pattern_schedule():
         number = schedule.read(word, inverse(checkerboard(word)))
         if word > 0:
             schedule.access_reads.append(number)
-    schedule.idle(2)
+    schedule.idle(1)
     return schedule, (first_alternating, last_alternating + 1)
 
 
@@ -142,7 +154,7 @@ def access_schedule():
         number = schedule.read(word, expect)
         if turn > 0:
             schedule.access_reads.append(number)
-    schedule.idle(2)
+    schedule.idle(1)
     return schedule
 
 
@@ -174,7 +186,7 @@ def sleep_schedule():
     schedule.wake_reads.append((written_wake, number, inverse(checkerboard(0))))
     for word in range(1, WORDS):
         schedule.read(word, inverse(checkerboard(word)))
-    schedule.idle(2)
+    schedule.idle(1)
     return schedule, window, settled_reads
 
 
@@ -328,8 +340,9 @@ def control_start(lines, stop_edges, saves, paced=False):
     lines.append("save " + " ".join(saves))
     lines.append(f"let stop = {stop_edges}*per")
     if paced:
-        lines.append("* A 1 ns step ceiling, at every corner, for the stopped clock; everywhere else the step")
-        lines.append("* pacer above holds every step under 0.05 ns, which the whole-macro decks need.")
+        lines.append("* A 1 ns step ceiling, at every corner, for the two stretches of sleep where the step")
+        lines.append("* pacer above is off; everywhere else it holds every step under 0.05 ns, which the")
+        lines.append("* whole-macro decks need.")
     else:
         lines.append("* A 0.05 ns step ceiling, at every corner. Without one ngspice caps every step at tstep.")
     lines.append("* With 1 ns the Newton solve failed as vddp came up through 0.45 V at ff and sf; with")
@@ -344,28 +357,43 @@ def control_start(lines, stop_edges, saves, paced=False):
     lines.append("let half = vsup/2")
 
 
-def step_pacer(lines, schedule):
-    """Hold every step under 0.05 ns except inside the written case's stopped clock."""
-    stop, restart = schedule.clock_stop
-    off, on = stop + PACER_OFF_AFTER, restart - PACER_ON_BEFORE
-    lines.append("* Step pacer. ngspice holds one step ceiling for a whole run, and the written case's")
-    lines.append("* stopped clock needs none: there a 0.05 ns ceiling alone made about 18,000 of the")
-    lines.append("* run's 37,000 timepoints (sleep runs of the CI run of dc42f26, extracted column).")
+def step_pacer(lines, schedule, window_from):
+    """Hold every step under 0.05 ns except where the sleeping macro needs no fine step."""
+    stop, _ = schedule.clock_stop
+    written_wake = schedule.wake_reads[-1][0]
+    # sleep falls half a nanosecond after the edge before the wake edge
+    windows = [(PACER_SETTLED_FROM, window_from - PACER_SETTLED_BEFORE),
+               (stop + PACER_OFF_AFTER, written_wake - 1 - PACER_ON_BEFORE)]
+    (settled_off, settled_on), (off, on) = windows
+    lines.append("* Step pacer. ngspice holds one step ceiling for a whole run, and the sleeping macro")
+    lines.append("* needs none where nothing but the clock's pin stage and the rails move: with a 0.05 ns")
+    lines.append("* ceiling the written case's stopped clock alone made about 18,000 of the run's 37,000")
+    lines.append("* timepoints (sleep runs of the CI run of dc42f26, extracted column).")
     lines.append("* Six 1 pF capacitors on nodes of their own, driven by six phases of a")
     lines.append(f"* {PACER_GHZ} GHz sine, hold every step under 0.05 ns through ngspice's own truncation-error")
     lines.append("* control (0.047 ns on average and 0.0494 ns at most in a deck of the pacer alone at a")
-    lines.append(f"* 1 ns ceiling, 2026-12-27), except from edge {off} to edge {on}, inside the stopped clock,")
-    lines.append("* where their drive is zero and the run's 1 ns ceiling holds; outside that stretch no")
-    lines.append("* step was longer than 0.0496 ns (this deck at tt, extracted column, 2026-12-27). The")
-    lines.append("* drive turns on two edges before the clock restarts, and the capacitors carry no current")
-    lines.append("* into the macro. The settled case's sleep keeps the fine step, which its average")
-    lines.append("* current needs (design note \"Whole-macro run time\").")
+    lines.append("* 1 ns ceiling, 2026-12-27). Their drive is zero, and the run's 1 ns ceiling holds, in")
+    lines.append(f"* two stretches of sleep: from edge {settled_off} to edge {settled_on}, before the settled case's window,")
+    lines.append(f"* and from edge {off}, after the written case's headers have turned off and its clock has")
+    lines.append(f"* stopped, to edge {on}, one edge before sleep falls. The reads, the sleep entry's header")
+    lines.append("* turn-off and the wake's reset release, where the solve needs the fine step (design note")
+    lines.append("* \"Whole-macro runs stopped with 'timestep too small'\"), and the settled window, whose")
+    lines.append("* average current rests on the step over the clock's edges (design note \"Whole-macro run")
+    lines.append("* time\"), keep it. The capacitors carry no current into the macro. Against the pacer that")
+    lines.append("* ran from edge 1 and stopped only inside the stopped clock, these two stretches gave the")
+    lines.append("* same errors, wake, rail levels and drift at tt and ff and a sleep current within 0.03 nA")
+    lines.append("* (26.2654 against 26.2655 nA at tt, 289.716 against 289.745 nA at ff) in 8% and 7% fewer")
+    lines.append("* iterations (ngspice on the sleep decks of the CI run of 3465ac8 with this pacer line,")
+    lines.append("* extracted column, 2026-12-28).")
     lines.append(f"* {PACER_GHZ} GHz: the frequency alone sets the pacer's step, and this one puts the largest")
     lines.append("* at 0.0494 ns. 1 pF: its current (10 mA at the peak) stays far above abstol over")
     lines.append("* reltol, so the truncation test is relative and the value should not set the step;")
     lines.append("* no other value was run. Six phases keep the step steady, where one or two let it")
     lines.append("* swing and reject steps (same note).")
-    lines.append(f"vpace pace 0 pwl(0 1 {{{off}*per}} 1 {{{off}*per+1n}} 0 {{{on}*per}} 0 {{{on}*per+1n}} 1)")
+    points = ["0 1"]
+    for start, end in windows:
+        points.append(f"{{{start}*per}} 1 {{{start}*per+1n}} 0 {{{end}*per}} 0 {{{end}*per+1n}} 1")
+    lines.append(f"vpace pace 0 pwl({' '.join(points)})")
     for phase in range(PACER_PHASES):
         lines.append(f"bpace{phase} pace{phase} 0 v=v(pace)*sin(2*pi*{PACER_GHZ}e9*time+{phase}*pi/{PACER_PHASES})")
         lines.append(f"cpace{phase} pace{phase} 0 1p")
@@ -490,7 +518,7 @@ def sleep_deck(path):
     cell_contents(lines, [checkerboard(word) for word in range(WORDS)], low_only=True)
     saves = ["clk", "sleep", "i(vmacro)", "xmacro.vddp", "xmacro.vdda", "xmacro.vssa", "xmacro.xcolumn0.bl"]
     saves += [f"dout{b}" for b in range(BITS)]
-    step_pacer(lines, schedule)
+    step_pacer(lines, schedule, window_from)
     control_start(lines, len(schedule.edges) + 1, saves, paced=True)
     lines.append("")
     lines.append("* settled window: current, rail levels and drift")

@@ -21,7 +21,13 @@ Bench
    of the shortest trial that passed. Each run is one mismatch sample. A step ceiling of
    20 ps is needed: with 50 ps the same sample passed one bisection step shorter (0.233 ns
    against 0.253 ns), and with 10 ps it gave 0.253 ns again (one sample at ss, ngspice on the
-   run's deck, 2026-12-26).
+   run's deck, 2026-12-26). Each trial sets its pulse by altering the wordline source in place
+   and ends 0.1 ns after its second check. The first form of the bench set it with
+   alterparam and reset, which parsed the whole deck again before every trial, and ran each
+   trial to 6.1 ns; five samples (ss 1 to 3, sf 1 and 168 of the CI run of 3465ac8, ngspice
+   on their decks, 2026-12-28) gave the same figures to the last printed digit both ways; a
+   run took 13.1 to 15.2 s with five at a time, against 19.4 s for one sample in the old form
+   alone on the machine.
 
 Figures so far (signoff sim of write_time with 20 samples, ss and sf, 1.08 V, -20 C,
 2026-12-26, extracted column; the bench then took five trials between 100 and 600 ps)
