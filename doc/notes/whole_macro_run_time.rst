@@ -113,3 +113,49 @@ Step pacer in the sleep deck (2026-12-27)
    errors, wake, rail levels and drift, but its settled sleep current read 33.37 nA against
    26.27 nA: the window's average current rests on the steps over the clock's edges, so it
    needs the fine step.
+
+Shorter benches (2026-12-28)
+   The CI run of 3465ac8 spent, in run time summed over its runs (the run folders' file
+   times), 18,621 s on the five sleep runs, 17,761 s on the six pattern runs, 7,172 s on the
+   400 write time runs, 3,232 s on the 200 sense amplifier offset runs and 5,168 s on the
+   rest, about 52,000 s in all, which eight cores took 6,570 s to clear; the second round of
+   pattern runs and the write time runs set its end. Each cut below keeps its bench's figures:
+
+   ================================  ============================================  ==========================
+   Change                            Evidence (ngspice on the decks of that run,   Saved
+                                     extracted column, 2026-12-28)
+   ================================  ============================================  ==========================
+   write time trials alter the       five samples at ss and sf gave the same       about a third of a run
+   wordline source (no reset) and    figures to the last digit
+   end 0.1 ns after their check
+   offset trials alter the bitline   one sample at tt gave 13.3008 mV both ways;   about a third of a run,
+   sources (no reset); eight         eight steps leave 0.47 mV, under 0.1% of the  and 2 of 12 transients
+   bisection steps                   row's sigma
+   first access at edge 9 in the     ready rises at edge 6.15 at tt (the           3 of 76 and 3 of 19 edges
+   pattern and access decks; one     sequencer steps once an edge); access at ss   (access: 10,534 against
+   idle edge after the last read     and 100 C gave the same figures               12,292 iterations)
+   step pacer also off in the        tt and ff: the same errors, wake, levels and  8% and 7% of the
+   settled case's edges 3 to 18 and  drift, sleep current within 0.03 nA           iterations
+   until one edge before the
+   written case's sleep falls
+   column alone: tstep 50 ps in      0 errors at every corner, figures within      46% of the iterations at
+   place of 10 ps                    0.5% at tt and 2.5% at ss                     tt
+   ================================  ============================================  ==========================
+
+   The column bench of the macro configuration (bench/column_rw.sp, default reltol) keeps its
+   10 ps: with 50 ps its figures at tt moved by 2 to 10% (wordline 0.927 against 0.894 ns,
+   split 551 against 500 mV).
+
+   Looked at and not taken:
+
+   - The transient's operating point of the pattern deck, with its 512 cell nodes set by
+     .ic, took about 190 s of a 12-edge copy at tt (470 s in all), where an op analysis of
+     the same deck, which ignores .ic, took 27 s. The same transient operating point took 146 s
+     with source stepping in place of gmin stepping and still went to gmin stepping with 500
+     direct iterations. A .nodeset in place of the .ic took 47 s but left all 256 cells at
+     one level; an .ic on the high node alone took 122 s and left every cell inverted.
+     Nothing was changed.
+   - A 1 ns step ceiling over the first 22 edges of the pattern deck at tt took 13,122
+     iterations against 14,870 with 0.05 ns: the truncation-error control holds the step at
+     20 to 70 ps over about 5 ns of each 6.67 ns cycle, so the ceiling is not where a pattern
+     run's time goes. The 0.05 ns that the reads need stays.

@@ -72,9 +72,10 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | column DRC and LVS (signoff/column.toml) | 0 errors, match | 0 errors, match (140 devices) | | layout | met; the planted layout fault fails LVS |
 
 The pattern and access decks run with a 0.05 ns step ceiling at every corner, and the sleep
-deck with a step pacer that holds every step under 0.05 ns except inside the written case's
-stopped clock, where nothing moves and the step grows to 1 ns (design note "Whole-macro run
-time"). With 0.25 ns the sleep
+deck with a step pacer that holds every step under 0.05 ns except in two stretches of sleep
+where only the clock's pin stage and the rails move (edges 3 to 18 of the settled case, before
+its window, and the written case's stopped clock up to one edge before sleep falls), where the
+step grows to 1 ns (design note "Whole-macro run time"). With 0.25 ns the sleep
 run stopped with "timestep too small" where the written case turns the headers off (542.2 ns, at
 sf and, with the sleeping sequencer, at ff), and the pattern run at ss where the sequencer's core
 leaves reset (18.3 ns); with 0.1 ns, on the redrawn column, runs stopped in reads where the 16
