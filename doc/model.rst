@@ -34,9 +34,9 @@ runs the model on the access bench's sequence in Icarus and compares its access 
 whole macro's on the extracted column in the same run (access_error_pct, row model_access).
 
 The source's defaults are the fit at tt (1.2 V, 27 C), with 10 fF on each dout, and the table
-gives them: the values that the model bench printed at tt in the CI run of 2026-12-27 on commit
-3465ac8, on the extracted column (model 2.110 ns against 2.1102 ns for the whole macro), the same
-as in the CI run of 3c01964. They agree with the whole macro there (model_access). At another
+gives them: the values that the model bench printed at tt in the CI run of 2026-12-28 on commit
+e801080, on the extracted column (model 2.1100 ns against 2.1102 ns for the whole macro). They
+agree with the whole macro there (model_access). At another
 corner or load, the parameters are that corner's fit, which the model bench prints at the corner
 of its run.
 
@@ -51,7 +51,7 @@ of its run.
      - ns
      - periphery with one extracted column, the other 15 columns as their pin loads: clk pin to
        the selected wordline at half supply, the latest of the three access reads
-     - 1.4107
+     - 1.41061
    * - SENSE_NS
      - ns
      - the same run: clk pin to sae at half supply
@@ -60,7 +60,7 @@ of its run.
      - mV/ns
      - one extracted column with the macro's wordline driver and sae buffer: the bitline split at
        sae for two wordline-to-sae spacings, interpolated to the periphery's spacing
-     - 2888.79
+     - 2888.18
    * - RESOLVE_NS, RESOLVE_TAU_NS
      - ns
      - the same column: sae to the latch's output at the two splits, referred to SPLIT_REF_MV

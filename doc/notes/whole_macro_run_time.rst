@@ -142,6 +142,13 @@ Shorter benches (2026-12-28)
    place of 10 ps                    0.5% at tt and 2.5% at ss                     tt
    ================================  ============================================  ==========================
 
+   In the CI run of e801080 (clean clone, extracted column, 2026-12-28), every row and fault
+   passed with the same figures, the whole-macro runs took 3 to 14% fewer iterations, and the
+   column configuration's spec took 160 s against 302 s. The run still took 133 minutes of wall
+   time and 908 minutes of user CPU, against 127 and 909 for the run of 3465ac8: the machine
+   was slower that day, and its speed moved within the day (one write time deck took 13.2 s
+   at midnight and 21.4 s at 03:20). The README's run times give every whole-macro run.
+
    The column bench of the macro configuration (bench/column_rw.sp, default reltol) keeps its
    10 ps: with 50 ps its figures at tt moved by 2 to 10% (wordline 0.927 against 0.894 ns,
    split 551 against 500 mV).

@@ -6,9 +6,9 @@
 module kouretainram_model #(
     parameter int  SOFT_CYCLES          = 2,
     parameter int  MAIN_CYCLES          = 1,
-    parameter real WORDLINE_NS          = 1.4107,     // clk to wordline at half supply
+    parameter real WORDLINE_NS          = 1.41061,    // clk to wordline at half supply
     parameter real SENSE_NS             = 1.7211,     // clk to sae at half supply
-    parameter real SPLIT_RATE_MV_PER_NS = 2888.79,    // bitline split growth
+    parameter real SPLIT_RATE_MV_PER_NS = 2888.18,    // bitline split growth
     parameter real SPLIT_MIN_MV         = 48.0,       // smallest split resolved
     parameter real RESOLVE_NS           = 0.414907,   // latch time at reference split
     parameter real RESOLVE_TAU_NS       = 0.0689898,  // latch time constant

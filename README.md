@@ -23,7 +23,7 @@ in a ready flag.
 
 The macro configuration simulates the drawn column from its extracted netlist, with the row
 decoder, control, power header and sequencer on their schematics. The Source column says which.
-The figures in the table come from the CI run of 2026-12-27 on commit 3465ac8 (`bash .ci/run` on a
+The figures in the table come from the CI run of 2026-12-28 on commit e801080 (`bash .ci/run` on a
 clean clone with an empty HOME, which runs `signoff run` whole on both configurations), on the
 redrawn column (bitline wiring of 11 fF each, below), unless the row names another run. Both
 configurations ended SIGNOFF PASS: signoff/column.toml with DRC, LVS, extraction, column_rw at
@@ -45,7 +45,7 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | access | 4.0 ns | 3.35 ns | ss, 100 C | extracted column | met; the planted sense enable fault makes it miss |
 | vddp_droop (project) | at least 0.9936 V | 1.0279 V | ss, 100 C | extracted column | met |
 | sense_split (project, recorded) | none | 533 mV | ss, 100 C | extracted column | recorded |
-| split_over_offset (project goal) | at least 6 | 89.9 (533 mV over 5.93 mV) | ss split over tt sigma | extracted column | met |
+| split_over_offset (project goal) | at least 6 | 89.7 (533 mV over 5.94 mV) | ss split over tt sigma | extracted column | met |
 | sleep_current | 300 nA | 289.7 nA | ff | extracted column | met; the figure moves with the step over the clock's edges (at tt 26.3 nA with the pacer, 28.2 nA with the 0.05 ns ceiling), and no finer step was run (signoff/pending, sleep_current_step) |
 | retention | 0 bits | 0 at every corner | all | extracted column | met |
 | wake | 40 ns | 39.04 ns from a fall 4.1 ns after an edge, just too late for the next edge (the worst phase is at most 0.2 ns earlier); 35.98 ns from a fall 0.5 ns after an edge | ss | extracted column | met |
@@ -61,8 +61,8 @@ the goals below combine, are listed one by one in doc/datasheet.md.
 | snm_aged_m4s_mv (goal) | at least 50 mV | 99.7 mV | 5 corners, 200 samples | schematic bitcell | met |
 | wm_m4s_mv (goal) | at least 150 mV | 274.6 mV | 10 conditions, 200 samples | schematic bitcell | met |
 | snm_hold_m4s_mv (project goal) | above 0 mV | 11.8 mV (cell at 0.86 V supply, 0.60 V ground) | 5 corners, 200 samples | schematic bitcell | met |
-| sa_offset_sigma | at most 8 mV | 5.93 mV (mean 12.06 mV) | tt, 200 samples | extracted sense amplifier | met |
-| model_access | at most 10% | 0.011% (model 2.110 ns against 2.1102 ns) | tt | model, against the whole macro on the extracted column | met |
+| sa_offset_sigma | at most 8 mV | 5.94 mV (mean 12.06 mV) | tt, 200 samples | extracted sense amplifier | met |
+| model_access | at most 10% | 0.011% (model 2.1100 ns against 2.1102 ns) | tt | model, against the whole macro on the extracted column | met |
 | sequencer_bench | 0 failures | 0, with sleep falling and rising at eight phases | one run (six cycle-count pairs) | model and sequencer RTL in Icarus | met; each of the three planted sequencer faults makes it miss |
 | sequencer_reset | 0 unknown outputs | 0, with rst_n driven low at 1 ns and with rst_n low from time zero | one run (two cases) | model and sequencer RTL in Icarus | met |
 | flow_violations | 0 | 0 | one run | sequencer routed by the stock flow | met |
@@ -115,57 +115,53 @@ of the row. `make corners ONLY=snm|wm|offset|wt` runs the same samples on their 
 ### Run times
 
 ngspice's own transient analysis time and Newton iterations for each whole-macro run, from the
-run logs of the CI run of 2026-12-27 on commit 3465ac8 (eight runs at a time on eight cores, so
+run logs of the CI run of 2026-12-28 on commit e801080 (eight runs at a time on eight cores, so
 each run shares the machine), with the column extracted, the 0.05 ns step ceiling in the pattern
 and access decks and the step pacer in the sleep deck. The last column is the same run in the CI
-run of 2026-12-26 on commit dc42f26, on a machine about 1.6 times as fast for the same iterations
-and with the 0.05 ns ceiling in the sleep deck as well:
+run of 2026-12-27 on commit 3465ac8, before the shorter benches of the design note "Whole-macro
+run time" (section "Shorter benches"):
 
-| Run | Iterations | Timepoints | Iterations a timepoint | Analysis time | dc42f26: iterations, time |
+| Run | Iterations | Timepoints | Iterations a timepoint | Analysis time | 3465ac8: iterations, time |
 |---|---|---|---|---|---|
-| sleep, ff | 75,492 | 22,912 | 3.29 | 3914 s | 107,229, 3227 s |
-| sleep, sf | 70,496 | 20,677 | 3.41 | 3684 s | 101,355, 3037 s |
-| sleep, ss | 70,716 | 20,316 | 3.48 | 3655 s | 101,369, 3015 s |
-| sleep, tt | 70,297 | 21,218 | 3.31 | 3649 s | 103,193, 3082 s |
-| sleep, fs | 68,078 | 20,394 | 3.34 | 3520 s | 99,900, 2958 s |
-| pattern, ff | 62,457 | 14,997 | 4.16 | 3179 s | 62,390, 1832 s |
-| pattern, tt | 56,598 | 13,345 | 4.24 | 2852 s | 56,613, 1735 s |
-| pattern, sf | 55,337 | 12,483 | 4.43 | 2751 s | 55,341, 1703 s |
-| pattern, ss | 55,540 | 12,189 | 4.56 | 2748 s | 55,518, 1711 s |
-| pattern, fs | 53,523 | 12,330 | 4.34 | 2635 s | 53,529, 1641 s |
-| pattern, tt, 200 MHz | 50,883 | 10,645 | 4.78 | 2474 s | 50,824, 1575 s |
-| access, ss, 100 C | 12,292 | 3,010 | 4.08 | 627 s | 12,289, 500 s |
-| model bench, whole macro at tt | 12,543 | 3,228 | 3.89 | 631 s | 12,546, 521 s |
-| model bench, periphery at tt | 12,907 | 3,382 | 3.82 | 254 s | 12,932, 203 s |
+| sleep, ff | 69,454 | 20,004 | 3.47 | 3829 s | 75,492, 3914 s |
+| sleep, sf | 64,424 | 17,876 | 3.60 | 3685 s | 70,496, 3684 s |
+| sleep, ss | 64,386 | 17,482 | 3.68 | 3617 s | 70,716, 3655 s |
+| sleep, tt | 64,130 | 18,355 | 3.49 | 3678 s | 70,297, 3649 s |
+| sleep, fs | 62,186 | 17,608 | 3.53 | 3535 s | 68,078, 3520 s |
+| pattern, ff | 60,535 | 14,475 | 4.18 | 3421 s | 62,457, 3179 s |
+| pattern, tt | 54,853 | 12,880 | 4.26 | 3081 s | 56,598, 2852 s |
+| pattern, sf | 53,608 | 12,033 | 4.46 | 3110 s | 55,337, 2751 s |
+| pattern, ss | 53,740 | 11,747 | 4.57 | 3065 s | 55,540, 2748 s |
+| pattern, fs | 51,832 | 11,886 | 4.36 | 3005 s | 53,523, 2635 s |
+| pattern, tt, 200 MHz | 49,345 | 10,279 | 4.80 | 2915 s | 50,883, 2474 s |
+| access, ss, 100 C | 10,534 | 2,572 | 4.10 | 574 s | 12,292, 627 s |
+| model bench, whole macro at tt | 10,800 | 2,763 | 3.91 | 678 s | 12,543, 631 s |
+| model bench, periphery at tt | 11,094 | 2,905 | 3.82 | 238 s | 12,907, 254 s |
 
-The step pacer took the five sleep runs from 99,900 to 107,229 iterations down to 68,078 to
-75,492, and their timepoints from about 37,000 to about 21,000: the written case's stopped clock,
-which the 0.05 ns ceiling alone held at about 17,900 timepoints, now takes about 900 (design
-note "Whole-macro run time"). Every pattern and access run took the same iterations as in the run
-of dc42f26 within 0.2%, so the longer analysis times of this run are the machine's: the pattern
-run at tt took 1.64 times as long for 56,598 iterations against 56,613. The 400 write time runs
-(four transients of the extracted column each; 200 of them at ss took 3,687 s of user CPU in a
-signoff sim of write_time on the extracted column on the same day, about 18 s a run) and the
-model bench's other decks (one column's loads and read path) take under a minute each. The flow
-script takes about 55 s of CPU on two threads (46 s user, 8.5 s system, measured with
-/usr/bin/time on a run by hand of the working tree, 2026-12-25), and the sequencer bench's Icarus
-runs a few seconds. The pin timing bench of `make pins` is not run by CI: its four runs (signoff
-sim on a copy of the tree at commit a511995's deck, 2026-12-26) took about 31 minutes of CPU at
-ss and -20 C, where it stops, and about 40 minutes at each of the other three conditions.
+Every whole-macro run took fewer iterations than in the run of 3465ac8, 3% (pattern) to 14%
+(access), with the same figures, but not less analysis time: the machine was slower again, and
+its speed moved within the day. The same write time deck (one sample at ss, ngspice outside CI)
+took 13.2 s at about midnight and 21.4 s at 03:20 on 2026-12-28, each with a few other runs on
+the machine. Summed over the run folders, this run's spec took 55,352 s of run time (pattern
+19,742 s, sleep 18,638 s, the 400 write time runs 8,138 s, the 200 offset runs 2,954 s, the
+rest 5,880 s), against about 52,000 s in the run of 3465ac8. The flow script takes about 55 s
+of CPU on two threads (46 s user, 8.5 s system, measured with /usr/bin/time on a run by hand of
+the working tree, 2026-12-25), and the sequencer bench's Icarus runs a few seconds. The pin
+timing bench of `make pins` is not run by CI: its four runs (signoff sim on a copy of the tree
+at commit a511995's deck, 2026-12-26) took about 31 minutes of CPU at ss and -20 C, where it
+stops, and about 40 minutes at each of the other three conditions.
 
-The CI run of 2026-12-27 on commit 3465ac8 took 127 minutes of wall time and 909 minutes of user
-CPU time on eight cores (/usr/bin/time), with one other ngspice run (of the sleep deck) on the
-machine for its first four minutes and none after; the sign-off of signoff/kouretainram.toml took about 122 minutes of it (spec 6570 s, faults 712 s) and that of
-signoff/column.toml about 6. On that day's machine an iteration took about 1.6 times as long as
-in the CI run of 2026-12-26 on commit dc42f26 (the pattern and access runs in the table above),
-which took 86 minutes of wall time and 612 minutes of user CPU with the 0.05 ns ceiling in the
-sleep deck. The CI run of 3c01964, on a machine as slow, took 149 minutes and 1,075 minutes of
-user CPU and lost its sleep run at ff to the bench's 90-minute time-out. Scaled by the pattern
-runs' ratio of analysis times (1.64), the run of 3465ac8 would take about 78 minutes of wall time
-and 555 minutes of CPU on the machine of dc42f26; that is an estimate, not a run. Both are far
-from the aim of 30 minutes and about 200 minutes of CPU, and on a machine as slow as that day's
-the run does not finish well inside 120 minutes, nor on two cores. This is on signoff/pending
-(ci_time). The design note "Whole-macro run time" gives where the time of a whole-macro run goes.
+The CI run of 2026-12-28 on commit e801080 took 133 minutes of wall time and 908 minutes of user
+CPU time on eight cores (/usr/bin/time), with two other ngspice runs (the new pattern deck at ss
+and sf, run by hand as an early check) on the machine for its first 36 minutes and none after;
+the sign-off of signoff/kouretainram.toml took about 130 minutes of it (spec 7003 s, faults
+796 s) and that of signoff/column.toml about 3 (its spec 160 s with the 50 ps step in column_rw,
+against 302 s). The CI run of 2026-12-27 on commit 3465ac8 took 127 minutes and 909 minutes of
+user CPU, and that of 2026-12-26 on commit dc42f26, on a machine about 1.6 times as fast for the
+same iterations, 86 minutes and 612 minutes of user CPU. All are far from the aim of 30 minutes
+and about 200 minutes of CPU. On a machine as slow as that of the last two runs the run does not
+finish within 120 minutes, nor on two cores. This is on signoff/pending (ci_time). The design
+note "Whole-macro run time" gives where the time of a whole-macro run goes and what was tried.
 
 ## Blocks
 
