@@ -101,10 +101,10 @@ class Schedule:
 
 def wake_sequence(schedule):
     # Release reset with sleep low, then wait out the soft, main and iso steps. The
-    # sequencer takes one clocked step an edge, so ready rises just after edge 6 at any
-    # corner and clock (edge 6.15 in periods at tt, the pattern deck's first 12 edges run by
-    # ngspice, extracted column, 2026-12-28); edges 7 and 8 are spare and the first access
-    # is at edge 9.
+    # sequencer takes one clocked step an edge, so ready rises just after edge 6 (edge 6.15
+    # in periods at tt, the pattern deck's first 12 edges run by ngspice, extracted column,
+    # 2026-12-28); edges 7 and 8 are spare and the first access is at edge 9, which the
+    # pattern runs at every corner and at 200 MHz took with 0 errors (CI run of e801080).
     schedule.idle(2, rst_n=0)
     schedule.idle(6)
 
