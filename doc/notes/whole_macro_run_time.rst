@@ -160,7 +160,12 @@ Shorter benches (2026-12-28)
      the same deck, which ignores .ic, took 27 s. The same transient operating point took 146 s
      with source stepping in place of gmin stepping and still went to gmin stepping with 500
      direct iterations. A .nodeset in place of the .ic took 47 s but left all 256 cells at
-     one level; an .ic on the high node alone took 122 s and left every cell inverted.
+     one level; an .ic on the high node alone at 0.55 of vdd took 122 s and left every cell
+     inverted. An .ic on the high node alone at vdd, with the low node free, took 95 s at tt,
+     119 s at ss and 115 s at sf (three copies at a time, against about 200 s for the deck's
+     form, also three at a time) and left all 256 cells in their stored state, at least 0.50 V
+     apart. It is not taken: it was made after the CI run of e801080, and its effect on the
+     whole-macro runs after the operating point was not run.
      Nothing was changed.
    - A 1 ns step ceiling over the first 22 edges of the pattern deck at tt took 13,122
      iterations against 14,870 with 0.05 ns: the truncation-error control holds the step at
