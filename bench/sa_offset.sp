@@ -40,7 +40,7 @@ set num_threads=1
 * The differential is set between transients by altering the two bitline sources about
 * their common level. An alter needs no reset, which parsed the whole deck again before
 * each transient; the offset of a sample is the same either way (13.3008 mV for one
-* sample at tt, ngspice, both forms, 2026-12-28), in two thirds of the time.
+* sample at tt, extracted sense amplifier, ngspice, both forms, 2026-12-28), in two thirds of the time.
 let common = @vbl[dc]
 let low = -0.06
 let high = 0.06

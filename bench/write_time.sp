@@ -142,7 +142,7 @@ while steps lt 4
   let width_s = width_ps*1e-12
   * the wordline source's corners for this width, as in its line above; an alter needs no
   * reset, which parsed the whole deck again before each trial, and gives the same
-  * waveform (within 4 pV at wl0 and the same cell nodes, one trial at ss, 2026-12-28)
+  * waveform (within 4 pV at wl0 and the same cell nodes, one trial at ss, extracted column, 2026-12-28)
   let ta = t0 - 50p
   let tb = t0 + 50p
   let tc = t0 + width_s - 50p

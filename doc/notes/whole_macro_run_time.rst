@@ -143,7 +143,8 @@ Shorter benches (2026-12-28)
    ================================  ============================================  ==========================
 
    In the CI run of e801080 (clean clone, extracted column, 2026-12-28), every row and fault
-   passed with the same figures, the whole-macro runs took 3 to 14% fewer iterations, and the
+   passed with the same figures to their fourth digit, but for the offset sigma, 5.94 mV
+   against 5.93 mV with ten bisection steps; the whole-macro runs took 3 to 14% fewer iterations, and the
    column configuration's spec took 160 s against 302 s. The run still took 133 minutes of wall
    time and 908 minutes of user CPU, against 127 and 909 for the run of 3465ac8: the machine
    was slower that day, and its speed moved within the day (one write time deck took 13.2 s
@@ -155,8 +156,9 @@ Shorter benches (2026-12-28)
 
    Looked at and not taken:
 
-   - The transient's operating point of the pattern deck, with its 512 cell nodes set by
-     .ic, took about 190 s of a 12-edge copy at tt (470 s in all), where an op analysis of
+   - (Each item ngspice on the pattern deck of the CI run of 3465ac8, extracted column,
+     2026-12-28.) The transient's operating point of the pattern deck, with its 512 cell
+     nodes set by .ic, took about 190 s of a 12-edge copy at tt (470 s in all), where an op analysis of
      the same deck, which ignores .ic, took 27 s. The same transient operating point took 146 s
      with source stepping in place of gmin stepping and still went to gmin stepping with 500
      direct iterations. A .nodeset in place of the .ic took 47 s but left all 256 cells at

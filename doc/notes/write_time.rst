@@ -25,7 +25,7 @@ Bench
    and ends 0.1 ns after its second check. The first form of the bench set it with
    alterparam and reset, which parsed the whole deck again before every trial, and ran each
    trial to 6.1 ns; five samples (ss 1 to 3, sf 1 and 168 of the CI run of 3465ac8, ngspice
-   on their decks, 2026-12-28) gave the same figures to the last printed digit both ways; a
+   on their decks, extracted column, 2026-12-28) gave the same figures to the last printed digit both ways; a
    run took 13.1 to 15.2 s with five at a time, against 19.4 s for one sample in the old form
    alone on the machine.
 

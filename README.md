@@ -140,7 +140,7 @@ run time" (section "Shorter benches"):
 
 Every whole-macro run took fewer iterations than in the run of 3465ac8, 3% (pattern) to 14%
 (access and the model bench), with the same figures, but the sleep and pattern runs took as long
-or longer: the machine was slower again, and its speed moved within the day. The same write time deck (one sample at ss, ngspice outside CI)
+or longer: the machine was slower again, and its speed moved within the day. The same write time deck (one sample at ss, extracted column, ngspice outside CI)
 took 13.2 s at about midnight and 21.4 s at 03:20 on 2026-12-28, each with a few other runs on
 the machine. Summed over the run folders, this run's spec took 55,352 s of run time (pattern
 19,742 s, sleep 18,638 s, the 400 write time runs 8,138 s, the 200 offset runs 2,954 s, the
